@@ -1,0 +1,123 @@
+.. ============================================================================
+.. design_review.rst  Faults found in the ERMO plan
+.. ============================================================================
+
+=========================
+ERMO design review result
+=========================
+
+1. Scope
+========
+
+The plan was read by reviewers who had no part in it, with only the
+specification and the plan in hand. They worked cases by hand and by small
+calculations, without circuit simulation. A second reading of the plan added
+one case on the spectrum measurement. No limit of the specification was eased
+by any fix.
+
+2. Findings
+===========
+
+Each row below gives the failing case, its severity, the fix and the test or
+run that covers it. A part that is not built yet is named as such, and its row
+stands in the pending list until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The planned feed fault (Rbot at half its segments) widens the count
+       span from 3.6 to 4.5 counts and improves every model figure, so no
+       check goes from pass to fail.
+     - Breaks the fault check
+     - The fault aimed at a model figure leaves the feed segments at the
+       kit's default rppd width, which quadruples both resistors. Its shift
+       is computed against the worst corner's margin before it is committed.
+     - Faults check of the models configuration. Not built yet, because the
+       model and the dynamic-range rows come with the model.
+   * - 2
+     - A signed 31-bit decimator word overflows above a count of 8, while the
+       ring may run at a count of 9.7, so a full-scale tone at fast_hot
+       folds. Random counts average 7.5 and never show it.
+     - Breaks the model rows at fast_hot
+     - Count, registers and output are unsigned with modular wrap, and the
+       output is zero-extended.
+     - The cic bench with constant counts of 0, 11 and 15 at both ratios. Not
+       built yet (decimator).
+   * - 3
+     - The first steps window opened 0.4 us after power-up, so a ring that
+       starts at 1 us reads 11% of span low.
+     - Breaks model agreement
+     - Levels run 1.0, 0.8 and 0.6 V. The first window opens only after
+       every phase has risen three times and ten more clocks have passed,
+       and the bench fails if the ring has not started within 2 us.
+     - steps bench (ermo/steps.py) at every corner, and the unit tests
+       test_steps_fails_on_late_start and test_steps_windows_follow_start_rule.
+   * - 4
+     - Two 100-clock means differ by up to 0.02 counts through their start
+       phase alone, 1% of a 2-count span.
+     - Breaks model agreement at low-span corners
+     - The model starts each window from the transistor run's ring phase at
+       the window's first clock.
+     - A unit test with a synthetic ring 0.5% off at 20 start phases. Not
+       built yet (model).
+   * - 5
+     - At OSR 256 the Blackman-Harris window leaks the 4.4-count DC into
+       bin 3, which swamps a -60 dBFS tone and reads 25 dB of dynamic range.
+     - Breaks dynamic_range_256 at every corner
+     - The record mean is subtracted before the window, and bins 0 to 3 and
+       the tone's bins plus and minus 3 are excluded by count at both ratios.
+     - A spectrum unit test at both bin widths. Not built yet (spectrum
+       code).
+   * - 6
+     - The whole-modulator run at fast_hot makes 7.3 restored toggles a
+       clock and outgrows the default 30-minute limit of a run.
+     - Breaks the sign-off run at fast_hot
+     - The steps bench takes 60 minutes, is never a fault's target, and its
+       CPU time is recorded at each corner.
+     - steps bench in CI, CPU time in the README results.
+   * - 7
+     - A 7 MHz typical target puts fast_hot at 11 to 12 MHz, where a 45%
+       restored duty cycle leaves a half-period under the 40 ns clock.
+     - Breaks model agreement and ring_frequency
+     - Typical is aimed at 6.3 MHz at 1.0 V, the model gets a rising and a
+       falling offset per phase, and the shortest restored half-period is
+       held as a row.
+     - tune bench rows ring_frequency and restored_half_period at every
+       corner, and the crossings run outside CI.
+   * - 8
+     - One fixed feed value cannot hold 0.35% nonlinearity at all three
+       corners by a first-order estimate, and the thresholds quoted in the
+       plan were those of a 10 x 10 um device.
+     - Breaks tuning_nonlinearity (estimate)
+     - Feed resistance, ring length and current are chosen from a tune sweep
+       at all three corners, and the threshold is read from a .dc sweep at
+       the chosen length.
+     - tune bench at every corner and with mismatch, the sweep recorded in
+       the design notes.
+   * - 9
+     - At slow_cold and 1.0 V input the restorer's PMOS pair and its tail
+       share about 0.59 V, which leaves a short-channel pair's tail in deep
+       triode.
+     - Breaks function at slow_cold
+     - The pair is drawn at L = 1 um or more, and the tail holds 1.5 uA or
+       more with 0.1 V across it at slow_cold.
+     - tune bench row restorer_delay at every corner, and the restorer
+       bench at slow_cold with 0.495 V common mode.
+   * - 10
+     - The spectrum is not corrected for the CIC's own response. At OSR 256
+       the CIC passes an 11 kHz tone at 0.88 of its power but white noise at
+       0.55, so a noise-limited converter of 62.5 dB reads 64.5 dB. At
+       OSR 512 the second harmonic at 22 kHz loses 9.4 dB, so distortion
+       reads about 7 dB low.
+     - Passes dynamic_range_256 and the SNDR stretch row falsely
+     - Each FFT bin is divided by the CIC's magnitude response at its
+       frequency before signal, noise and distortion are summed.
+     - A unit test with two equal tones at 11 and 22 kHz passed through the
+       CIC, which must read equal. Not built yet (spectrum code).

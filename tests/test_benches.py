@@ -1,0 +1,183 @@
+# ============================================================================
+# test_benches.py  Tune, startup and steps measurements on synthetic records
+# ============================================================================
+import numpy as np
+import pytest
+
+from ermo import startup, steps, tune
+from ermo.tuning import nonlinearity_pct
+from ermo.waveform import RecordError, read_figures
+
+VDD = 1.2
+STEP = 1e-9
+
+
+def ring_record(frequency_of, stop, delay=3e-9, duty=0.5, stages=11, extra=None):
+    """Sine-edged restored phases and a leading differential first stage.
+
+    frequency_of(time) gives the ring frequency. Phase k lags phase 0 by k / 22
+    of a period, and the restored phases lag the ring by delay.
+    """
+    time = np.arange(0.0, stop + STEP, STEP)
+    cycles = np.cumsum(frequency_of(time)) * STEP
+    record = {"time": time}
+    for index in range(stages):
+        lag = cycles - index / (2 * stages)
+        restored = np.interp(time - delay, time, lag)
+        shape = np.sin(2 * np.pi * restored) - np.cos(np.pi * duty)
+        record[f"v(ph{index})"] = VDD / 2 * (1 + np.tanh(4 * shape))
+        record[f"v(xdut.p{index})"] = 0.4 + 0.2 * np.sin(2 * np.pi * lag)
+        record[f"v(xdut.n{index})"] = 0.4 - 0.2 * np.sin(2 * np.pi * lag)
+    return record
+
+
+def schedule(bow):
+    """A tuning curve with a known cubic bow, held at each level of the tune bench."""
+    def curve(vin):
+        return 2.5e6 + 9.5e6 * (vin - 0.6) + bow * 1e7 * (vin - 0.8) ** 3
+
+    def frequency_of(time):
+        result = np.full_like(time, curve(tune.LEVELS[0]))
+        for index, level in enumerate(tune.LEVELS):
+            result[time >= tune.LEAD + index * tune.DWELL] = curve(level)
+        return result
+    return curve, frequency_of
+
+
+def with_input(record):
+    vin = np.full_like(record["time"], tune.LEVELS[0])
+    for index, level in enumerate(tune.LEVELS):
+        vin[record["time"] >= tune.LEAD + index * tune.DWELL] = level
+    record["v(vin)"] = vin
+    return record
+
+
+# ----------------------------------------------------------------------------
+# Tune
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def bowed():
+    curve, frequency_of = schedule(bow=1.0)
+    record = with_input(ring_record(frequency_of, tune.windows()[-1][2]))
+    return curve, record
+
+
+def test_tune_reads_known_curve(bowed):
+    curve, record = bowed
+    figures, table = tune.measure(record, VDD / 2)
+    levels = np.array(tune.LEVELS)
+    measured = np.array([value for _, value in table])
+    assert np.allclose(measured, curve(levels), rtol=2e-5)
+    assert figures["nonlinearity_pct"] == pytest.approx(nonlinearity_pct(levels, curve(levels)), abs=0.005)
+    assert figures["f_1v0_mhz"] == pytest.approx(curve(1.0) / 1e6, rel=1e-4)
+    assert figures["restorer_delay_ns"] == pytest.approx(3.0, abs=0.05)
+    assert figures["half_period_min_ns"] == pytest.approx(0.5e9 / curve(1.0), rel=2e-3)
+    assert 49.0 < figures["duty_min_pct"] <= figures["duty_max_pct"] < 51.0
+
+
+def test_tune_sees_a_short_duty():
+    curve, frequency_of = schedule(bow=0.0)
+    record = with_input(ring_record(frequency_of, tune.windows()[-1][2], duty=0.44))
+    figures, _ = tune.measure(record, VDD / 2)
+    assert figures["duty_min_pct"] == pytest.approx(44.0, abs=0.5)
+    assert figures["half_period_min_ns"] == pytest.approx(0.44e9 / curve(1.0), rel=5e-3)
+
+
+def test_tune_catches_wrong_input(bowed):
+    _, record = bowed
+    shifted = dict(record, **{"v(vin)": record["v(vin)"] + 0.05})
+    with pytest.raises(RecordError, match="input reads"):
+        tune.measure(shifted, VDD / 2)
+
+
+def test_tune_fails_on_truncated_file(bowed, tmp_path):
+    _, record = bowed
+    names = ["v(vin)"] + [tune.column(name) for name in tune.PHASES + tune.RING]
+    keep = slice(0, len(record["time"]) // 2, 20)
+    lines = ["time " + " ".join(names)]
+    lines += [" ".join(f"{record[name][index]:.9e}" for name in ["time", *names]) for index in range(*keep.indices(len(record["time"])))]
+    (tmp_path / "tune.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError, match="before"):
+        tune.read_record(tmp_path / "tune.dat", names, until=tune.windows()[-1][2])
+
+
+def test_tune_fails_when_a_phase_stops(bowed):
+    _, record = bowed
+    stuck = dict(record, **{"v(ph7)": np.zeros_like(record["time"])})
+    with pytest.raises(RecordError, match="ph7"):
+        tune.measure(stuck, VDD / 2)
+
+
+# ----------------------------------------------------------------------------
+# Startup
+# ----------------------------------------------------------------------------
+
+def test_startup_fundamental_mode():
+    record = ring_record(lambda time: np.where(time > 1e-6, 3e6, 0.0), startup.STOP)
+    assert startup.mode_ratio(record, VDD / 2) == pytest.approx(1.0, abs=0.01)
+    expected = 1e-6 + 3e-9 + 2 / 3e6 + 10 / 22 / 3e6
+    assert startup.start_time(record, VDD / 2) == pytest.approx(expected, abs=5e-9)
+
+
+def test_startup_third_mode():
+    # Three waves in the ring: each stage is one third of the fundamental's
+    # stage-to-stage lag apart, so the ratio reads one third.
+    record = ring_record(lambda time: np.full_like(time, 9e6), startup.STOP)
+    for index in range(11):
+        lag = np.cumsum(np.full_like(record["time"], 9e6)) * STEP - 3 * index / 22
+        record[f"v(xdut.p{index})"] = 0.4 + 0.2 * np.sin(2 * np.pi * lag)
+        record[f"v(xdut.n{index})"] = 0.4 - 0.2 * np.sin(2 * np.pi * lag)
+    assert startup.mode_ratio(record, VDD / 2) == pytest.approx(1 / 3, abs=0.01)
+
+
+def test_startup_fails_without_oscillation():
+    record = ring_record(lambda time: np.zeros_like(time), startup.STOP)
+    with pytest.raises(RecordError):
+        startup.start_time(record, VDD / 2)
+
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
+
+def fake_log(count_of, starts=1.0e-6):
+    lines = [f"rise3_{phase} = {starts + phase * 1e-9:.6e}" for phase in range(steps.PHASES)]
+    for level, first, last in steps.windows():
+        for clock in range(first, last):
+            value = count_of(level, clock)
+            lines += [f"y{bit}_{clock} = {VDD * ((value >> bit) & 1):.6e}" for bit in range(steps.BITS)]
+    lines += ["supply_current = -1.5e-04", "input_power = 1.2e-04"]
+    return "\n".join(lines)
+
+
+def test_steps_known_means():
+    # 1.0 V alternates 6 and 7, 0.8 V holds 5, 0.6 V alternates 3 and 4.
+    pattern = {1.0: (6, 7), 0.8: (5, 5), 0.6: (3, 4)}
+    figures, _ = steps.results(read_figures(fake_log(lambda level, clock: pattern[level][clock % 2])), VDD)
+    assert figures["count_1v0"] == pytest.approx(6.5)
+    assert figures["count_0v8"] == pytest.approx(5.0)
+    assert figures["count_0v6"] == pytest.approx(3.5)
+    assert figures["span_counts"] == pytest.approx(3.0)
+    assert figures["power_uw"] == pytest.approx(1.5e-4 * 1.2e6 + 120.0)
+
+
+def test_steps_fails_on_late_start():
+    with pytest.raises(RecordError, match="not started"):
+        steps.results(read_figures(fake_log(lambda level, clock: 5, starts=2.5e-6)), VDD)
+
+
+def test_steps_fails_on_missing_or_mid_rail_sample():
+    text = fake_log(lambda level, clock: 5)
+    with pytest.raises(RecordError, match="missing"):
+        steps.results(read_figures(text.replace("y2_100 =", "y2_100x =")), VDD)
+    with pytest.raises(RecordError, match="between the logic levels"):
+        steps.results(read_figures(text.replace("y0_100 = 1.2", "y0_100 = 0.6")), VDD)
+
+
+def test_steps_windows_follow_start_rule():
+    level, first, last = steps.windows()[0]
+    assert steps.edge(first) - steps.START_LIMIT >= steps.SETTLE * steps.CLOCK
+    assert [last - first for _, first, last in steps.windows()] == [100, 100, 100]
+    for (_, first, _), (_, change) in zip(steps.windows()[1:], steps.LEVELS[1:]):
+        assert first - change == steps.SETTLE
