@@ -6,22 +6,22 @@
 .subckt ermo_feed vin top bot vss
 
 * Rtop
-XRt1 vin  t1   vss rppd w=2u l=3.5u $ unit segment, 2 um wide for matching
-XRt2 t1   t2   vss rppd w=2u l=3.5u $ unit segment
-XRt3 t2   t3   vss rppd w=2u l=3.5u $ unit segment
-XRt4 t3   top  vss rppd w=2u l=3.5u $ unit segment
+XRt1 vin  t1   vss rppd w=2u l=3.2u $ 1.8 kOhm in four, 2 um wide for matching
+XRt2 t1   t2   vss rppd w=2u l=3.2u $ unit segment
+XRt3 t2   t3   vss rppd w=2u l=3.2u $ unit segment
+XRt4 t3   top  vss rppd w=2u l=3.2u $ unit segment
 
 * Rbot
-XRb1 bot  b1   vss rppd w=2u l=3.5u $ unit segment, 2 um wide for matching
-XRb2 b1   b2   vss rppd w=2u l=3.5u $ unit segment
-XRb3 b2   b3   vss rppd w=2u l=3.5u $ unit segment
-XRb4 b3   vss  vss rppd w=2u l=3.5u $ unit segment
+XRb1 bot  b1   vss rppd w=2u l=3.2u $ 1.8 kOhm in four, 2 um wide for matching
+XRb2 b1   b2   vss rppd w=2u l=3.2u $ unit segment
+XRb3 b2   b3   vss rppd w=2u l=3.2u $ unit segment
+XRb4 b3   vss  vss rppd w=2u l=3.2u $ unit segment
 
 * End dummies
-XRd1 vss  vss  vss rppd w=2u l=3.5u $ same as a unit segment
-XRd2 vss  vss  vss rppd w=2u l=3.5u $ same as a unit segment
+XRd1 vss  vss  vss rppd w=2u l=3.2u $ same as a unit segment
+XRd2 vss  vss  vss rppd w=2u l=3.2u $ same as a unit segment
 
-* rail wires along the ring
-XCtop top  vss cparasitic c=10f
-XCbot bot  vss cparasitic c=10f
+* rail wires along the ring, about 200 um each
+XCtop top  vss cparasitic c=20f
+XCbot bot  vss cparasitic c=20f
 .ends ermo_feed

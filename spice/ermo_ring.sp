@@ -20,27 +20,27 @@ Xstage8  p7  n7  p8  n8  top bot vss ermo_delay_cell
 Xstage9  p8  n8  p9  n9  top bot vss ermo_delay_cell
 Xstage10 p9  n9  p10 n10 top bot vss ermo_delay_cell
 
-* phase wires to the restorers
-XCp0  p0  vss cparasitic c=2f
-XCn0  n0  vss cparasitic c=2f
-XCp1  p1  vss cparasitic c=2f
-XCn1  n1  vss cparasitic c=2f
-XCp2  p2  vss cparasitic c=2f
-XCn2  n2  vss cparasitic c=2f
-XCp3  p3  vss cparasitic c=2f
-XCn3  n3  vss cparasitic c=2f
-XCp4  p4  vss cparasitic c=2f
-XCn4  n4  vss cparasitic c=2f
-XCp5  p5  vss cparasitic c=2f
-XCn5  n5  vss cparasitic c=2f
-XCp6  p6  vss cparasitic c=2f
-XCn6  n6  vss cparasitic c=2f
-XCp7  p7  vss cparasitic c=2f
-XCn7  n7  vss cparasitic c=2f
-XCp8  p8  vss cparasitic c=2f
-XCn8  n8  vss cparasitic c=2f
-XCp9  p9  vss cparasitic c=2f
-XCn9  n9  vss cparasitic c=2f
-XCp10 p10 vss cparasitic c=2f
-XCn10 n10 vss cparasitic c=2f
+* phase wires to the restorers, about 100 um each
+XCp0  p0  vss cparasitic c=10f
+XCn0  n0  vss cparasitic c=10f
+XCp1  p1  vss cparasitic c=10f
+XCn1  n1  vss cparasitic c=10f
+XCp2  p2  vss cparasitic c=10f
+XCn2  n2  vss cparasitic c=10f
+XCp3  p3  vss cparasitic c=10f
+XCn3  n3  vss cparasitic c=10f
+XCp4  p4  vss cparasitic c=10f
+XCn4  n4  vss cparasitic c=10f
+XCp5  p5  vss cparasitic c=10f
+XCn5  n5  vss cparasitic c=10f
+XCp6  p6  vss cparasitic c=10f
+XCn6  n6  vss cparasitic c=10f
+XCp7  p7  vss cparasitic c=10f
+XCn7  n7  vss cparasitic c=10f
+XCp8  p8  vss cparasitic c=10f
+XCn8  n8  vss cparasitic c=10f
+XCp9  p9  vss cparasitic c=10f
+XCn9  n9  vss cparasitic c=10f
+XCp10 p10 vss cparasitic c=10f
+XCn10 n10 vss cparasitic c=10f
 .ends ermo_ring
