@@ -2,26 +2,30 @@ ERMO tune: ring frequency over 17 input levels
 * ============================================================================
 * tune.sp  Tuning curve of ermo_vco
 * ============================================================================
-* The level schedule must match LEVELS, LEAD and DWELL in ermo/tune.py.
-.param lead=1u dwell=2u edge=5n
+* The level schedule must match level_starts() in ermo/tune.py, which
+* counts slow levels longer than fast ones.
 .option method=gear reltol=1e-3
 
 * supply and input
 Vdd vdd 0 {vdd}
 Vsrc src 0 pwl(
-+ 0 0  50n 0.6  {lead+1*dwell} 0.600  {lead+1*dwell+edge} 0.625
-+ {lead+2*dwell} 0.625  {lead+2*dwell+edge} 0.650  {lead+3*dwell} 0.650
-+ {lead+3*dwell+edge} 0.675  {lead+4*dwell} 0.675  {lead+4*dwell+edge} 0.700
-+ {lead+5*dwell} 0.700  {lead+5*dwell+edge} 0.725  {lead+6*dwell} 0.725
-+ {lead+6*dwell+edge} 0.750  {lead+7*dwell} 0.750  {lead+7*dwell+edge} 0.775
-+ {lead+8*dwell} 0.775  {lead+8*dwell+edge} 0.800  {lead+9*dwell} 0.800
-+ {lead+9*dwell+edge} 0.825  {lead+10*dwell} 0.825  {lead+10*dwell+edge} 0.850
-+ {lead+11*dwell} 0.850  {lead+11*dwell+edge} 0.875  {lead+12*dwell} 0.875
-+ {lead+12*dwell+edge} 0.900  {lead+13*dwell} 0.900
-+ {lead+13*dwell+edge} 0.925  {lead+14*dwell} 0.925
-+ {lead+14*dwell+edge} 0.950  {lead+15*dwell} 0.950
-+ {lead+15*dwell+edge} 0.975  {lead+16*dwell} 0.975
-+ {lead+16*dwell+edge} 1.000)
++ 0 0  50n 0.600
++ 3.30u 0.600  3.305u 0.625
++ 5.35u 0.625  5.355u 0.650
++ 7.20u 0.650  7.205u 0.675
++ 8.89u 0.675  8.895u 0.700
++ 10.45u 0.700  10.455u 0.725
++ 11.91u 0.725  11.915u 0.750
++ 13.28u 0.750  13.285u 0.775
++ 14.57u 0.775  14.575u 0.800
++ 15.79u 0.800  15.795u 0.825
++ 16.95u 0.825  16.955u 0.850
++ 18.06u 0.850  18.065u 0.875
++ 19.13u 0.875  19.135u 0.900
++ 20.16u 0.900  20.165u 0.925
++ 21.15u 0.925  21.155u 0.950
++ 22.11u 0.950  22.115u 0.975
++ 23.04u 0.975  23.045u 1.000)
 Rsrc src vin 100
 
 * device under test
@@ -54,7 +58,7 @@ XMloadp9 db9 ph9 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
 XMloadn10 db10 ph10 0   0   sg13_lv_nmos w=0.42u l=0.13u ng=1
 XMloadp10 db10 ph10 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
 
-.tran 0.1n {lead+17*dwell} 0 0.5n
+.tran 0.1n 23.94u 0 0.5n
 
 .control
 save v(vin) v(xdut.p0) v(xdut.n0) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10)

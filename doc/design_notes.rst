@@ -54,3 +54,114 @@ delay reaches 10.4 ns at slow_cold and 11.1 ns at ss and 85 C, because the
 first stage runs on about 2 uA. With the 5 to 20 ns edges expected from the
 ring the worst delay is 8.8 ns. The tune bench holds the delay measured on
 the real ring as a row.
+
+2. Feed and ring
+================
+
+The figures in this section come from schematic runs of
+``benches/ring_sweep.py``, which steps the feed and ring (with the
+restorers' input pairs as loads) over the 17 input levels at one corner. The
+unit rppd segment is 2 um wide, and four in series give about
+518 ohm per um of segment length plus 140 ohm per side at tt.
+
+2.1 First ring far too fast
+---------------------------
+
+The first cut had main devices of 2 um (NMOS) and 4 um (PMOS) at
+L = 1 um, a half-width latch and 1.95 kOhm per side. At tt it ran at
+22.5 MHz at 1.0 V input, above the specification's 12.5 MHz, with 1.7%
+nonlinearity, 56 uA and a ring voltage of 0.54 to 0.78 V. Each node needs
+about 1.9 pF to reach 6 MHz on 100 uA, so the devices were widened about
+fourteen times.
+
+2.2 Width and length with a half-width latch
+--------------------------------------------
+
+With a half-width latch, main NMOS widths of 16 to 40 um at L = 1 um gave 3.5
+to 8.6 MHz, but the nonlinearity stayed between 1.0 and 1.5%. The curve is
+concave because frequency follows the ring current over the ring voltage, and
+the ring voltage rises by a quarter over the input range. L = 2 um and 3 um
+only slowed the ring (3.2 MHz at 20 um and L = 2 um). Feed resistance of 1.0
+to 3.0 kOhm per side at 24 um moved the nonlinearity between 0.99 and 1.14%
+only.
+
+2.3 Latch width
+---------------
+
+The latch width is the strongest lever. The table below gives the
+nonlinearity at tt with 24 um main NMOS, PMOS twice as wide and 2.0 kOhm per
+side, for latch widths as a share of the main widths.
+
+=========== ==================== ================
+Latch share Nonlinearity (%)     f at 1.0 V (MHz)
+=========== ==================== ================
+0.15        0.53                 8.12
+0.20        0.35                 7.68
+0.25        0.33                 7.32
+0.30        0.37                 7.02
+0.50        0.99                 5.86
+0.75        1.55                 4.71
+=========== ==================== ================
+
+A weaker latch bends the curve the other way at tt, but it bends it further
+at fast_hot (0.96% at 0.20 against 0.87% at 0.25), so the latch stays at a
+quarter of the main widths.
+
+2.4 Nonlinearity at fast_hot
+----------------------------
+
+With 28 um main NMOS and a quarter-width latch, the curve is convex at
+slow_cold and concave at fast_hot. The table below gives the three recorded
+attempts to bring fast_hot within the specification's 0.5%.
+
+======= ================================ ============ ============ ============
+Attempt Change                           tt (%)       slow_cold    fast_hot
+======= ================================ ============ ============ ============
+1       PMOS twice NMOS, 2.0 kOhm        0.12         0.25         0.87
+2       PMOS 2.5 times NMOS, 1.8 kOhm    0.20         0.14         0.60
+3       PMOS 3 times NMOS, 2.0 kOhm      0.05         (too slow)   0.49
+======= ================================ ============ ============ ============
+
+Attempt 3 drops the typical span to 2.73 counts, below the specification's
+3.0 counts for function_typical, and at 2.5 kOhm it reaches 0.41% at
+fast_hot with only 2.54 counts there. Raising the feed to 2.5 kOhm with
+PMOS 2.5 times NMOS gave 0.54% at fast_hot and 3.0 counts at tt. The design
+takes attempt 2, and fast_hot stays on the pending list with its best
+figure. A straighter fast_hot curve needs a ring voltage that rises less
+with current, which the NMOS body effect works against, because rail_bot
+sits at I times R (about 0.2 V at 1.0 V input).
+
+2.5 Chosen sizes
+----------------
+
+The table below gives the sweep's figures for the chosen sizes: main NMOS
+28 um and PMOS 70 um at L = 1 um, latch a quarter of those, and four 3.2 um
+segments per resistor (about 1.8 kOhm per side).
+
+=================== ======== ========= ========
+Figure              tt       slow_cold fast_hot
+=================== ======== ========= ========
+f at 1.0 V (MHz)    6.04     5.01      7.25
+f at 0.6 V (MHz)    2.36     1.49      3.34
+Span (counts)       3.24     3.10      3.44
+Nonlinearity (%)    0.20     0.14      0.60
+Current at 1.0 V    107 uA   87 uA     133 uA
+Ring voltage 1.0 V  0.60 V   0.65 V    0.55 V
+=================== ======== ========= ========
+
+The ring voltage at 1.0 V input is 0.60 V at tt, above the plan's 0.35 to
+0.55 V, because the NMOS thresholds at L = 1 um carry the body effect of
+rail_bot. The restorers were checked at 0.5 V common mode, and the tune
+bench holds their delay as a row at every corner.
+
+2.6 Fingered devices make another ring
+--------------------------------------
+
+The sweep drew every device as one finger. The first cells split the main
+devices into 7 um fingers (ng = 4 and 10), and the tune bench at tt then gave
+12.1 MHz at 1.0 V, 5.97 MHz at 0.6 V and 2.5% nonlinearity (schematic,
+``signoff sim`` tune at tt). A sweep with 7 um fingers confirmed it (2.0 to
+2.6% at 28 to 84 um). An operating point at 0.3 V on gate and drain shows the
+cause. The kit's model gives a 28 um single finger 65 uA, and four 7 um
+fingers or ng = 4 only 38 uA. The cells therefore keep single fingers, as
+swept, and the layout must draw each device as one finger.

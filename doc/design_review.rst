@@ -115,7 +115,10 @@ stands in the pending list until it exists.
        the CIC passes an 11 kHz tone at 0.88 of its power but white noise at
        0.55, so a noise-limited converter of 62.5 dB reads 64.5 dB. At
        OSR 512 the second harmonic at 22 kHz loses 9.4 dB, so distortion
-       reads about 7 dB low.
+       reads about 7 dB low. These figures were confirmed by computing the
+       third-order CIC's magnitude response at both ratios (power gain 0.882
+       at 11 kHz and 0.55 for white noise at OSR 256, losses of 2.21 dB and
+       9.37 dB at 11 and 22 kHz at OSR 512).
      - Passes dynamic_range_256 and the SNDR stretch row falsely
      - Each FFT bin is divided by the CIC's magnitude response at its
        frequency before signal, noise and distortion are summed.

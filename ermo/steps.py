@@ -7,12 +7,11 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from .waveform import RecordError, read_figures, supply
+from .waveform import RecordError, crossings, read_record, supply
 
 # ----------------------------------------------------------------------------
 # Schedule, in clocks of 40 ns
@@ -28,6 +27,23 @@ START_LIMIT = 2e-6
 STOP_CLOCK = 380
 PHASES = 11
 BITS = 4
+RISES = 3
+
+# ----------------------------------------------------------------------------
+# Simulator settings
+# ----------------------------------------------------------------------------
+OPTIONS = ".option method=gear klu"
+TRAN_STEP = 0.2e-9
+MAX_STEP = 1e-9
+
+# ----------------------------------------------------------------------------
+# Record columns
+# ----------------------------------------------------------------------------
+OUTPUTS = [f"v(y{bit})" for bit in range(BITS)]
+RESTORED = [f"v(xdut.ph{phase})" for phase in range(PHASES)]
+SUPPLY = ["i(vdd)", "v(vin)", "v(src)"]
+COLUMNS = OUTPUTS + RESTORED + SUPPLY
+SOURCE_RESISTANCE = 100.0
 
 
 def edge(clock):
@@ -61,19 +77,19 @@ def source_points():
     return " ".join(f"{moment:.6g} {value:.4g}" for moment, value in points)
 
 
-def deck(header, netlist, root):
-    stop = edge(STOP_CLOCK)
+def deck(header, netlist, root, stop_clock=STOP_CLOCK):
+    columns = " ".join(COLUMNS)
     lines = [
         "ERMO steps: whole modulator at three input levels",
         f'.include "{header}"',
         f'.include "{netlist}"',
         modulator(root),
-        ".option method=gear",
+        OPTIONS,
         "",
         "* supply, input, clock and reset",
         "Vdd vdd 0 pwl(0 0 20n {vdd})",
         f"Vsrc src 0 pwl({source_points()})",
-        "Rsrc src vin 100",
+        f"Rsrc src vin {SOURCE_RESISTANCE:g}",
         f"Vclk clksrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} 0.5n 0.5n {CLOCK / 2 - 0.5e-9:.6g} {CLOCK:.6g})",
         "Rclk clksrc clk 50",
         f"Vrst rstsrc 0 pwl(0 0 {edge(2) + CLOCK / 2:.6g} 0 {edge(2) + CLOCK / 2 + 0.5e-9:.6g} {{vdd}})",
@@ -83,22 +99,23 @@ def deck(header, netlist, root):
         "Xdut vin vdd 0 clk rst_n y0 y1 y2 y3 ermo_modulator",
     ]
     lines += [f"Xload{bit} q{bit} qb{bit} clk y{bit} rst_n vdd 0 sg13g2_dfrbp_1" for bit in range(BITS)]
-    lines += ["", f".tran 0.2n {stop:.6g} 0 1n", ""]
-
-    lines += ["* start-up"]
-    lines += [f".meas tran rise3_{phase} when v(xdut.ph{phase})={{vdd/2}} rise=3" for phase in range(PHASES)]
-
-    lines += ["", "* count samples"]
-    for _, first, last in windows():
-        for clock in range(first, last):
-            moment = edge(clock) + SAMPLE_AFTER
-            lines += [f".meas tran y{bit}_{clock} find v(y{bit}) at={moment:.6g}" for bit in range(BITS)]
-
-    level, first, last = windows()[0]
-    lines += ["", "* power over the 1.0 V window"]
-    lines += [f".meas tran supply_current avg i(vdd) from={edge(first):.6g} to={edge(last):.6g}"]
-    lines += [f".meas tran input_power avg par('v(vin)*(v(src)-v(vin))/100') from={edge(first):.6g} to={edge(last):.6g}"]
-    lines += [".end", ""]
+    lines += [
+        "",
+        f".tran {TRAN_STEP:.6g} {edge(stop_clock):.6g} 0 {MAX_STEP:.6g}",
+        "",
+        "* Only the recorded vectors are kept, because saving every node of a",
+        "* 15 us run costs gigabytes and time.",
+        ".control",
+        f"save {columns}",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata steps.dat {columns}",
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -106,52 +123,88 @@ def deck(header, netlist, root):
 # Results
 # ----------------------------------------------------------------------------
 
-def counts(figures, vdd, first, last):
-    """Counts decoded from the sampled adder bits of clocks first to last - 1."""
-    found = []
-    for clock in range(first, last):
-        value = 0
-        for bit in range(BITS):
-            name = f"y{bit}_{clock}"
-            if name not in figures:
-                raise RecordError(f"sample {name} is missing")
-            level = figures[name] / vdd
-            if 0.2 < level < 0.8:
-                raise RecordError(f"sample {name} reads {figures[name]:.3f} V, between the logic levels")
-            value += (level >= 0.5) << bit
-        found.append(value)
-    return found
+def start_time(record, threshold):
+    """Time of the third rising edge of the slowest restored phase."""
+    latest = 0.0
+    for name in RESTORED:
+        rises = crossings(record["time"], record[name], threshold, "rise")
+        if len(rises) < RISES:
+            raise RecordError(f"{name} rose {len(rises)} times, fewer than {RISES}")
+        latest = max(latest, rises[RISES - 1])
+    return latest
 
 
-def results(figures, vdd):
-    starts = []
-    for phase in range(PHASES):
-        name = f"rise3_{phase}"
-        if name not in figures:
-            raise RecordError(f"ph{phase} did not rise three times")
-        starts.append(figures[name])
-    if max(starts) > START_LIMIT:
-        raise RecordError(f"the ring had not started at {START_LIMIT * 1e6:g} us (last phase at {max(starts) * 1e6:.3f} us)")
-    if max(starts) + SETTLE * CLOCK > edge(FIRST_WINDOW):
+def counts(record, vdd, first, last):
+    """Counts decoded from the adder bits sampled in clocks first to last - 1."""
+    moments = np.array([edge(clock) + SAMPLE_AFTER for clock in range(first, last)])
+    if moments[-1] > record["time"][-1]:
+        raise RecordError(f"the record ends before the sample of clock {last - 1}")
+    found = np.zeros(len(moments), dtype=int)
+    for bit, name in enumerate(OUTPUTS):
+        level = np.interp(moments, record["time"], record[name]) / vdd
+        unsure = np.nonzero((level > 0.2) & (level < 0.8))[0]
+        if len(unsure):
+            clock = first + unsure[0]
+            raise RecordError(f"y{bit} reads {level[unsure[0]] * vdd:.3f} V at clock {clock}, between the logic levels")
+        found += (level >= 0.5).astype(int) << bit
+    return [int(value) for value in found]
+
+
+def average(time, values, start, stop):
+    """Time average of a sampled signal from start to stop, trapezoidal."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise RecordError(f"the record does not cover {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate([[start], time[inside], [stop]])
+    samples = np.concatenate([np.interp([start], time, values), values[inside], np.interp([stop], time, values)])
+    return float(np.sum(np.diff(moments) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+
+
+def power(record, vdd, start, stop):
+    """Supply and input power, the input taken after the source resistor."""
+    supply_current = average(record["time"], record["i(vdd)"], start, stop)
+    delivered = record["v(vin)"] * (record["v(src)"] - record["v(vin)"]) / SOURCE_RESISTANCE
+    return -supply_current * vdd + average(record["time"], delivered, start, stop)
+
+
+def results(record, vdd):
+    start = start_time(record, vdd / 2)
+    if start > START_LIMIT:
+        raise RecordError(f"the ring had not started at {START_LIMIT * 1e6:g} us (last phase at {start * 1e6:.3f} us)")
+    if start + SETTLE * CLOCK > edge(FIRST_WINDOW):
         raise RecordError("the first window opens less than ten clocks after start-up")
 
     means, samples = {}, {}
     for level, first, last in windows():
-        samples[level] = counts(figures, vdd, first, last)
+        samples[level] = counts(record, vdd, first, last)
         means[level] = float(np.mean(samples[level]))
 
-    for name in ("supply_current", "input_power"):
-        if name not in figures:
-            raise RecordError(f"measure {name} is missing")
-    power = -figures["supply_current"] * vdd + figures["input_power"]
+    _, first, last = windows()[0]
     return {
-        "start_us": max(starts) * 1e6,
+        "start_us": start * 1e6,
         "count_1v0": means[1.0],
         "count_0v8": means[0.8],
         "count_0v6": means[0.6],
         "span_counts": means[1.0] - means[0.6],
-        "power_uw": power * 1e6,
+        "power_uw": power(record, vdd, edge(first), edge(last)) * 1e6,
     }, samples
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def simulate(folder):
+    """Runs steps.sp in folder and returns the CPU seconds that ngspice used."""
+    began = sum(os.times()[2:4])
+    with open(folder / "steps.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "steps.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    used = sum(os.times()[2:4]) - began
+    text = (folder / "steps.log").read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(?:error|timestep too small|aborted).*$", text)
+    if done.returncode != 0 or trouble:
+        raise RecordError(f"ngspice failed ({done.returncode}): {trouble[:2]}, see {folder}/steps.log")
+    return used
 
 
 def main():
@@ -165,22 +218,14 @@ def main():
         return 1
 
     (folder / "steps.sp").write_text(deck(header, netlist, root))
-    began = time.process_time()
-    with open(folder / "steps.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "steps.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    used = time.process_time() - began + sum(os.times()[2:4])
-    text = (folder / "steps.log").read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(?:error|timestep too small|aborted).*$", text)
-    trouble = [line for line in trouble if not line.lower().startswith("error: measure")]
-    if done.returncode != 0 or trouble:
-        print(f"steps: ngspice failed ({done.returncode}): {trouble[:2]}, see {folder}/steps.log", file=sys.stderr)
-        return 1
-
     try:
-        figures, samples = results(read_figures(text), vdd)
+        used = simulate(folder)
+        record = read_record(folder / "steps.dat", COLUMNS, until=edge(STOP_CLOCK))
+        figures, samples = results(record, vdd)
     except RecordError as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1
+
     with open(folder / "steps.csv", "w") as out:
         out.write("level_v,clock,count\n")
         for (level, first, _), values in zip(windows(), samples.values()):

@@ -15,18 +15,35 @@ from .waveform import RecordError, crossings, period, read_record, supply, withi
 # ----------------------------------------------------------------------------
 # Input schedule, as in benches/tune.sp
 # ----------------------------------------------------------------------------
+# Each level is counted over 2.4 periods of a ring 20% slower than slow_cold,
+# so slow levels get long windows and fast levels short ones. Uniform windows
+# long enough for 0.6 V at slow_cold cost a third more CPU time.
 LEVELS = [0.6 + 0.025 * step for step in range(17)]
 LEAD = 1.0e-6
-DWELL = 2.0e-6
 SETTLE = 0.3e-6
-EDGES_PER_PHASE = 3
+PERIODS = 2.4
+FLOOR_HZ = 1.2e6
+FLOOR_HZ_PER_V = 7.0e6
+EDGES_PER_PHASE = 2
 PHASES = [f"ph{index}" for index in range(11)]
 RING = ["p0", "n0"]
 
 
+def window_length(level):
+    return round(PERIODS / (FLOOR_HZ + FLOOR_HZ_PER_V * (level - 0.6)) * 1e8) / 1e8
+
+
+def level_starts():
+    """Moment at which the input reaches each level (the first is held from 50 ns)."""
+    starts = [LEAD]
+    for level in LEVELS[:-1]:
+        starts.append(round((starts[-1] + SETTLE + window_length(level)) * 1e8) / 1e8)
+    return starts
+
+
 def windows():
     """(level, start, stop) of each counting window."""
-    return [(level, LEAD + index * DWELL + SETTLE, LEAD + (index + 1) * DWELL) for index, level in enumerate(LEVELS)]
+    return [(level, begin + SETTLE, begin + SETTLE + window_length(level)) for level, begin in zip(LEVELS, level_starts())]
 
 
 def column(name):

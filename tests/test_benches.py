@@ -1,13 +1,17 @@
 # ============================================================================
 # test_benches.py  Tune, startup and steps measurements on synthetic records
 # ============================================================================
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from ermo import startup, steps, tune
 from ermo.tuning import nonlinearity_pct
-from ermo.waveform import RecordError, read_figures
+from ermo.waveform import RecordError, read_record
 
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 STEP = 1e-9
 
@@ -38,16 +42,16 @@ def schedule(bow):
 
     def frequency_of(time):
         result = np.full_like(time, curve(tune.LEVELS[0]))
-        for index, level in enumerate(tune.LEVELS):
-            result[time >= tune.LEAD + index * tune.DWELL] = curve(level)
+        for level, begin in zip(tune.LEVELS, tune.level_starts()):
+            result[time >= begin] = curve(level)
         return result
     return curve, frequency_of
 
 
 def with_input(record):
     vin = np.full_like(record["time"], tune.LEVELS[0])
-    for index, level in enumerate(tune.LEVELS):
-        vin[record["time"] >= tune.LEAD + index * tune.DWELL] = level
+    for level, begin in zip(tune.LEVELS, tune.level_starts()):
+        vin[record["time"] >= begin] = level
     record["v(vin)"] = vin
     return record
 
@@ -61,6 +65,18 @@ def bowed():
     curve, frequency_of = schedule(bow=1.0)
     record = with_input(ring_record(frequency_of, tune.windows()[-1][2]))
     return curve, record
+
+
+def test_tune_deck_follows_schedule():
+    deck = (ROOT / "benches" / "tune.sp").read_text()
+    points = re.findall(r"([0-9.]+)u ([01]\.[0-9]{3})", deck.split("Rsrc")[0])
+    steps = [(float(moment) * 1e-6, float(level)) for moment, level in points[0::2]]
+    assert len(steps) == len(tune.LEVELS) - 1
+    for (moment, before), begin, level in zip(steps, tune.level_starts()[1:], tune.LEVELS):
+        assert moment == pytest.approx(begin, abs=1e-9)
+        assert before == pytest.approx(level, abs=1e-4)
+    stop = float(re.search(r"^\.tran \S+ ([0-9.]+)u", deck, re.M).group(1)) * 1e-6
+    assert stop >= tune.windows()[-1][2]
 
 
 def test_tune_reads_known_curve(bowed):
@@ -141,38 +157,92 @@ def test_startup_fails_without_oscillation():
 # Steps
 # ----------------------------------------------------------------------------
 
-def fake_log(count_of, starts=1.0e-6):
-    lines = [f"rise3_{phase} = {starts + phase * 1e-9:.6e}" for phase in range(steps.PHASES)]
-    for level, first, last in steps.windows():
-        for clock in range(first, last):
-            value = count_of(level, clock)
-            lines += [f"y{bit}_{clock} = {VDD * ((value >> bit) & 1):.6e}" for bit in range(steps.BITS)]
-    lines += ["supply_current = -1.5e-04", "input_power = 1.2e-04"]
-    return "\n".join(lines)
+def steps_record(count_of, starts=1.0e-6, frequency=5e6, current=-1.5e-4, settle=2e-9):
+    """Adder bits that change settle after each clock edge, and restored phases
+    whose third rise is at starts + 2.25 / frequency plus 1 ns per phase."""
+    time = np.arange(0.0, steps.edge(steps.STOP_CLOCK) + STEP / 2, STEP)
+    clock = np.floor((time - steps.FIRST_EDGE - settle) / steps.CLOCK).astype(int)
+    level = np.full_like(time, steps.LEVELS[0][0])
+    for value, first in steps.LEVELS[1:]:
+        level[clock >= first] = value
+    value = np.array([count_of(lev, number) for lev, number in zip(level, clock)])
+    record = {"time": time}
+    for bit in range(steps.BITS):
+        record[f"v(y{bit})"] = VDD * ((value >> bit) & 1)
+    for phase in range(steps.PHASES):
+        moment = np.clip(time - starts - phase * 1e-9, 0.0, None)
+        record[f"v(xdut.ph{phase})"] = VDD / 2 * (1 - np.cos(2 * np.pi * frequency * moment))
+    record["i(vdd)"] = np.full_like(time, current)
+    record["v(vin)"] = level
+    record["v(src)"] = level + 0.012
+    return record
 
 
 def test_steps_known_means():
     # 1.0 V alternates 6 and 7, 0.8 V holds 5, 0.6 V alternates 3 and 4.
     pattern = {1.0: (6, 7), 0.8: (5, 5), 0.6: (3, 4)}
-    figures, _ = steps.results(read_figures(fake_log(lambda level, clock: pattern[level][clock % 2])), VDD)
+    figures, samples = steps.results(steps_record(lambda level, clock: pattern[level][clock % 2]), VDD)
     assert figures["count_1v0"] == pytest.approx(6.5)
     assert figures["count_0v8"] == pytest.approx(5.0)
     assert figures["count_0v6"] == pytest.approx(3.5)
     assert figures["span_counts"] == pytest.approx(3.0)
-    assert figures["power_uw"] == pytest.approx(1.5e-4 * 1.2e6 + 120.0)
+    assert figures["power_uw"] == pytest.approx(1.5e-4 * 1.2e6 + 1.0 * 0.012 / 100 * 1e6)
+    assert figures["start_us"] == pytest.approx(1.0 + 2.25 / 5 + 0.010, abs=1e-5)
+    assert samples[1.0][:2] == [pattern[1.0][steps.FIRST_WINDOW % 2], pattern[1.0][(steps.FIRST_WINDOW + 1) % 2]]
+
+
+def test_steps_samples_after_the_adder_settles():
+    # Each count is the clock number modulo 12, so a sample taken one clock
+    # early or late moves every value.
+    figures, samples = steps.results(steps_record(lambda level, clock: clock % 12, settle=8e-9), VDD)
+    for (_, first, last), values in zip(steps.windows(), samples.values()):
+        assert values == [clock % 12 for clock in range(first, last)]
+
+
+def test_steps_average_of_known_signals():
+    time = np.linspace(0.0, 10.0, 11)
+    assert steps.average(time, time, 0.0, 10.0) == pytest.approx(5.0)
+    assert steps.average(time, time, 2.5, 4.5) == pytest.approx(3.5)
+    step = np.where(time >= 6.0, 1.0, 0.0)
+    assert steps.average(time, step, 6.0, 10.0) == pytest.approx(1.0)
+    assert steps.average(time, step, 0.0, 5.0) == pytest.approx(0.0)
+    with pytest.raises(RecordError, match="cover"):
+        steps.average(time, time, 5.0, 11.0)
 
 
 def test_steps_fails_on_late_start():
     with pytest.raises(RecordError, match="not started"):
-        steps.results(read_figures(fake_log(lambda level, clock: 5, starts=2.5e-6)), VDD)
+        steps.results(steps_record(lambda level, clock: 5, starts=2.5e-6), VDD)
 
 
-def test_steps_fails_on_missing_or_mid_rail_sample():
-    text = fake_log(lambda level, clock: 5)
-    with pytest.raises(RecordError, match="missing"):
-        steps.results(read_figures(text.replace("y2_100 =", "y2_100x =")), VDD)
+def test_steps_fails_on_stopped_phase_or_mid_rail_sample():
+    record = steps_record(lambda level, clock: 5)
+    stuck = dict(record, **{"v(xdut.ph4)": np.zeros_like(record["time"])})
+    with pytest.raises(RecordError, match="ph4"):
+        steps.results(stuck, VDD)
+    middle = dict(record, **{"v(y1)": np.full_like(record["time"], 0.6)})
     with pytest.raises(RecordError, match="between the logic levels"):
-        steps.results(read_figures(text.replace("y0_100 = 1.2", "y0_100 = 0.6")), VDD)
+        steps.results(middle, VDD)
+
+
+def test_steps_fails_on_short_record():
+    record = steps_record(lambda level, clock: 5)
+    keep = record["time"] < steps.edge(steps.STOP_CLOCK - 20)
+    with pytest.raises(RecordError, match="ends before"):
+        steps.results({name: values[keep] for name, values in record.items()}, VDD)
+
+
+def test_steps_fails_on_cut_or_garbled_file(tmp_path):
+    record = steps_record(lambda level, clock: 5)
+    names = steps.COLUMNS
+    rows = [" ".join(f"{record[name][index]:.9e}" for name in ["time", *names]) for index in range(0, len(record["time"]), 50)]
+    whole = "time " + " ".join(names) + "\n" + "\n".join(rows) + "\n"
+    (tmp_path / "cut.dat").write_text("\n".join(whole.splitlines()[: len(rows) // 2]) + "\n")
+    with pytest.raises(RecordError, match="before"):
+        read_record(tmp_path / "cut.dat", names, until=steps.edge(steps.STOP_CLOCK))
+    (tmp_path / "garbled.dat").write_text(whole.replace(rows[30], rows[30].replace("e", "x", 1)))
+    with pytest.raises(RecordError, match="unreadable"):
+        read_record(tmp_path / "garbled.dat", names, until=steps.edge(steps.STOP_CLOCK))
 
 
 def test_steps_windows_follow_start_rule():
@@ -181,3 +251,4 @@ def test_steps_windows_follow_start_rule():
     assert [last - first for _, first, last in steps.windows()] == [100, 100, 100]
     for (_, first, _), (_, change) in zip(steps.windows()[1:], steps.LEVELS[1:]):
         assert first - change == steps.SETTLE
+    assert steps.windows()[-1][2] <= steps.STOP_CLOCK

@@ -1,0 +1,76 @@
+# ERMO
+
+ERMO is a single-ended, first-order VCO-based delta-sigma ADC on IHP SG13G2,
+for the I or Q baseband of a low-IF receiver. The input (0.6 to 1.0 V from a
+100 ohm source) feeds the top rail of an 11-stage ring oscillator through one
+rppd resistor, and a matched rppd resistor returns the bottom rail to ground.
+The resistors set the ring current, so the frequency follows the input nearly
+linearly. A level restorer per stage lifts each floating phase to full rail,
+two kit flip-flops and an XOR per phase detect a transition in each 40 ns
+clock period, and a kit-cell adder sums the 11 bits into a 4-bit count. A
+third-order CIC is to decimate the count by 512 or 256.
+
+```
+vin --Rtop--+ top                        vdd              clk, rst_n         clk, rst_n, osr_sel
+            |                             |                    |                     |
+      ermo_ring (11 cells) --p/n x11--> ermo_restorer x11 --ph[10:0]--> ermo_readout --d[10:0]--> ermo_adder --y[3:0]--> ermo_cic (not built)
+            |
+vss --Rbot--+ bot           (ermo_feed + ermo_ring + 11 ermo_restorer = ermo_vco)
+```
+
+## 1 Results
+
+The table below gives the figures of the current design. Every figure is
+from a schematic simulation in ngspice with the kit's models, and the run
+that made it is named beside it. No figure comes from the model or from an
+extracted layout yet, because neither exists.
+
+RESULTS_TABLE
+
+The CPU time of the whole-modulator steps bench is recorded below for each
+corner, because it is the longest run of the sign-off.
+
+STEPS_TABLE
+
+Rows that are not met, and parts that are not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+## 2 Blocks
+
+The blocks below are one SPICE subcircuit each, under `spice/`.
+
+| Block | Ports | Content |
+|---|---|---|
+| ermo_feed | vin top bot vss | Rtop and Rbot, four 2 x 3.2 um rppd segments each, with end dummies |
+| ermo_delay_cell | inp inn outp outn top bot vss | two main inverters and a cross-coupled latch of a quarter their width |
+| ermo_ring | top bot vss p0..p10 n0..n10 | eleven delay cells, crossed once |
+| ermo_restorer | inp inn out vdd vss | PMOS-input stage, level shifter and output inverter |
+| ermo_vco | vin vdd vss ph0..ph10 | feed, ring and eleven restorers |
+| ermo_readout | ph0..ph10 clk rst_n d0..d10 vdd vss | two sg13g2_dfrbp_1 and one sg13g2_xor2_1 per phase, clock buffers |
+| ermo_adder | d0..d10 y0..y3 vdd vss | 11-input popcount of kit cells |
+| ermo_modulator | vin vdd vss clk rst_n y0..y3 | ermo_vco, ermo_readout and ermo_adder |
+
+## 3 Use
+
+The project needs `signoff`, the sign-off command installed on this machine,
+with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
+
+The commands below set up a fresh machine, run the whole modulator at
+typical, and pass the unit tests.
+
+```
+make setup sim
+make test
+```
+
+`make sim` runs the steps bench at tt through `signoff sim`. `make tune`,
+`make startup` and `make steps` run one bench at the corner given by
+`CORNER` (tt, slow_cold or fast_hot), and `make signoff` runs the whole
+sign-off. `benches/ring_sweep.py` is the sizing sweep of the feed and ring,
+which runs outside the sign-off.
+
+The design notes (`doc/design_notes.rst`) record the design failures and
+their fixes, and the design review (`doc/design_review.rst`) records the
+faults found in the plan and where each is covered.
