@@ -165,3 +165,76 @@ devices into 7 um fingers (ng = 4 and 10), and the tune bench at tt then gave
 cause. The kit's model gives a 28 um single finger 65 uA, and four 7 um
 fingers or ng = 4 only 38 uA. The cells therefore keep single fingers, as
 swept, and the layout must draw each device as one finger.
+
+3. Start-up and planted faults
+==============================
+
+3.1 Power-up order
+------------------
+
+The startup bench ramps the supply first and the input 300 ns later. With
+the order swapped (input first, supply 300 ns later) the ring started at
+1.39 us with a mode ratio of 1.000, against 1.14 us and 1.000 in the usual
+order (schematic, ``signoff sim`` startup at tt, run once outside CI).
+
+3.2 Auxiliary inverter as a buffer
+----------------------------------
+
+The planted fault ``tests/faults/aux_buffer.patch`` swaps the devices of one
+auxiliary inverter in stage 5, so that it follows its input. At tt the ring
+still starts at 1.16 us in the fundamental mode (mode ratio 1.026), within
+the startup_mode row (schematic, ``signoff sim`` startup at tt on a patched
+copy). The tuning_nonlinearity row already misses at fast_hot without the
+fault, so no row of the specification goes from pass to fail. The fault is
+therefore not entered in the sign-off configuration, and it stays on the
+pending list.
+
+2.7 One mismatch sample in a wrong mode
+---------------------------------------
+
+Each diagonal of the ring (p0, n1, p2 and so on, and its complement) is an
+inverting loop of eleven inverters, and only the latches hold the two loops
+in antiphase. With the latch at a quarter of the main widths, mismatch
+sample 1 of 10 at tt locked into a mode with pairs of nearly coincident
+phase edges and a period about 1.6 times shorter (201 ns at 0.675 V against
+327 ns nominal). Its tune post stops at the 1% check on phase periods, so
+tuning_nonlinearity_mismatch and ring_frequency_mismatch have no value for
+that sample. The other nine samples read 0.15 to 0.16% and 6.02 to
+6.06 MHz (schematic, ``signoff sim`` tune at tt with its 10 samples). The
+cause is the weak latch that the tuning curve asked for, and the rows stay
+on the pending list. A fix must hold the antiphase lock with a stronger
+latch or a start-up aid without giving back the nonlinearity of section 2.3.
+
+4. Whole-modulator transient
+============================
+
+4.1 Steps bench aborts at the sized ring
+----------------------------------------
+
+With the sized ring, the steps bench at tt stops with "timestep too small"
+at 1.72 us (node clk), before the first counting window.
+Shortened copies of its deck (1.2 us, schematic, tt, one ngspice thread)
+gave the results below.
+
+================================================ ============================
+Options                                          Result
+================================================ ============================
+gear, KLU (the bench's own)                      aborts at 0.43 us (vin)
+gear, reltol = 1e-3                              aborts at 0.28 us (rst_n)
+gear, KLU, clock through an sg13g2_buf_2         aborts at 0.62 us (driver)
+gear, KLU, clock through 1 kOhm and 200 fF       aborts at 0.38 us (clk)
+gear, KLU, cshunt = 1e-16                        aborts at 0.14 us (clk)
+gear, KLU, reltol = 3e-4                         aborts at 0.20 us (clk)
+gear, KLU, gmin = 1e-10                          aborts at 0.43 us (vin)
+gear, KLU, abstol 1e-10, vntol 1e-5              aborts at 0.25 us (clk)
+gear, reltol = 1e-4                              runs, 800 CPU s per us
+gear, KLU, reltol = 1e-4                         runs, 730 CPU s per us
+gear, maxord = 1                                 short of 1.2 us after 450 CPU s
+================================================ ============================
+
+At 730 CPU s per simulated microsecond the 14 us of the bench would take
+about three hours a corner, against the bench's 60 minutes. The rows
+function_typical, function and power therefore have no value yet and stand
+on the pending list. The earlier ring of 2 um devices ran the same bench at
+about 300 CPU s per us, so the large ring nodes (about 1.9 pF each) next to
+the fast kit cells are the likely cause.

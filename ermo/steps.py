@@ -3,6 +3,7 @@
 # ============================================================================
 """Runs ermo_modulator at 1.0, 0.8 and 0.6 V input and prints mean counts and power."""
 
+import math
 import os
 import re
 import subprocess
@@ -19,12 +20,13 @@ from .waveform import RecordError, crossings, read_record, supply
 CLOCK = 40e-9
 FIRST_EDGE = 10e-9
 SAMPLE_AFTER = 35e-9
-LEVELS = [(1.0, 0), (0.8, 160), (0.6, 270)]
+LEVELS = [1.0, 0.8, 0.6]
+RAMP = 5e-9
 SETTLE = 10
 COUNTED = 100
-FIRST_WINDOW = 60
 START_LIMIT = 2e-6
-STOP_CLOCK = 380
+FIRST_CHECK = 3
+LAST_CHECK = math.ceil((START_LIMIT - FIRST_EDGE) / CLOCK)
 PHASES = 11
 BITS = 4
 RISES = 3
@@ -50,13 +52,22 @@ def edge(clock):
     return FIRST_EDGE + clock * CLOCK
 
 
-def windows():
+def windows(opening):
     """(level, first clock, last clock + 1) of each counting window."""
     found = []
-    for level, first in LEVELS:
-        opening = FIRST_WINDOW if first == 0 else first + SETTLE
-        found.append((level, opening, opening + COUNTED))
+    for index, level in enumerate(LEVELS):
+        first = opening + index * (COUNTED + SETTLE)
+        found.append((level, first, first + COUNTED))
     return found
+
+
+def stop_clock(opening):
+    return windows(opening)[-1][2]
+
+
+def steps_at(opening):
+    """Times at which the input starts to leave each level but the last."""
+    return [edge(first + COUNTED) - CLOCK / 2 for _, first, _ in windows(opening)[:-1]]
 
 
 # ----------------------------------------------------------------------------
@@ -69,16 +80,78 @@ def modulator(root):
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def source_points():
-    points = [(0.0, 0.0), (50e-9, LEVELS[0][0])]
-    for (before, _), (after, first) in zip(LEVELS, LEVELS[1:]):
-        moment = edge(first) - CLOCK / 2
-        points += [(moment, before), (moment + 5e-9, after)]
-    return " ".join(f"{moment:.6g} {value:.4g}" for moment, value in points)
+def control(vdd):
+    """Pauses at each clock edge until every restored phase has risen three
+    times, then writes the input steps into the running source with alter.
 
-
-def deck(header, netlist, root, stop_clock=STOP_CLOCK):
+    The windows open SETTLE + 1 clocks after that edge, because a pause lands
+    one time step late. Without a start by LAST_CHECK the run ends there.
+    """
     columns = " ".join(COLUMNS)
+    lines = [
+        ".control",
+        f"save {columns}",
+        f"let clock = {FIRST_CHECK}",
+        f"let limit = {FIRST_EDGE:.6g} + clock * {CLOCK:.6g}",
+        "stop when time > $&limit",
+        "run",
+        "let ready = 0",
+        "while ready = 0",
+        "  let fewest = 1000",
+    ]
+    for name in RESTORED:
+        lines += [
+            f"  let above = {name} gt {vdd / 2:.6g}",
+            "  let points = length(above)",
+            "  let rises = mean(above[1,points-1] * (1 - above[0,points-2])) * (points - 1)",
+            "  if rises < fewest",
+            "    let fewest = rises",
+            "  end",
+        ]
+    lines += [
+        f"  if fewest >= {RISES}",
+        "    let ready = 1",
+        "  else",
+        f"    if clock >= {LAST_CHECK}",
+        "      let ready = 2",
+        "    else",
+        "      let clock = clock + 1",
+        f"      let limit = {FIRST_EDGE:.6g} + clock * {CLOCK:.6g}",
+        "      delete all",
+        "      stop when time > $&limit",
+        "      resume",
+        "    end",
+        "  end",
+        "end",
+        "if ready = 1",
+        f"  let opening = clock + {SETTLE + 1}",
+    ]
+    points = ["0 0", f"50e-9 {LEVELS[0]:g}"]
+    for index, (before, after) in enumerate(zip(LEVELS, LEVELS[1:])):
+        shift = index * (COUNTED + SETTLE) + COUNTED
+        lines += [
+            f"  let leave{index} = {FIRST_EDGE - CLOCK / 2:.6g} + (opening + {shift}) * {CLOCK:.6g}",
+            f"  let reach{index} = leave{index} + {RAMP:.6g}",
+        ]
+        points += [f"$&leave{index} {before:g}", f"$&reach{index} {after:g}"]
+    lines += [
+        f"  let final = {FIRST_EDGE:.6g} + (opening + {stop_clock(0)}) * {CLOCK:.6g}",
+        f"  alter @vsrc[pwl] = [ {' '.join(points)} ]",
+        "  delete all",
+        "  stop when time > $&final",
+        "  resume",
+        "end",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata steps.dat {columns}",
+        "quit",
+        ".endc",
+    ]
+    return lines
+
+
+def deck(header, netlist, root, vdd):
     lines = [
         "ERMO steps: whole modulator at three input levels",
         f'.include "{header}"',
@@ -88,34 +161,29 @@ def deck(header, netlist, root, stop_clock=STOP_CLOCK):
         "",
         "* supply, input, clock and reset",
         "Vdd vdd 0 pwl(0 0 20n {vdd})",
-        f"Vsrc src 0 pwl({source_points()})",
+        f"Vsrc src 0 pwl(0 0 50n {LEVELS[0]:g})",
         f"Rsrc src vin {SOURCE_RESISTANCE:g}",
         f"Vclk clksrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} 0.5n 0.5n {CLOCK / 2 - 0.5e-9:.6g} {CLOCK:.6g})",
         "Rclk clksrc clk 50",
         f"Vrst rstsrc 0 pwl(0 0 {edge(2) + CLOCK / 2:.6g} 0 {edge(2) + CLOCK / 2 + 0.5e-9:.6g} {{vdd}})",
         "Rrst rstsrc rst_n 1k",
         "",
-        "* modulator and decimator input register as load",
+        "* modulator",
         "Xdut vin vdd 0 clk rst_n y0 y1 y2 y3 ermo_modulator",
+        "",
+        "* decimator input register D pins as load",
+        "* Each adder output drives only the D-input pair of a kit sg13g2_dfrbp_1",
+        "* (0.42/0.13 um each), since D reaches no other device. Whole flip-flops",
+        "* would add their clocked internals to every time step.",
     ]
-    lines += [f"Xload{bit} q{bit} qb{bit} clk y{bit} rst_n vdd 0 sg13g2_dfrbp_1" for bit in range(BITS)]
-    lines += [
-        "",
-        f".tran {TRAN_STEP:.6g} {edge(stop_clock):.6g} 0 {MAX_STEP:.6g}",
-        "",
-        "* Only the recorded vectors are kept, because saving every node of a",
-        "* 15 us run costs gigabytes and time.",
-        ".control",
-        f"save {columns}",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"wrdata steps.dat {columns}",
-        ".endc",
-        ".end",
-        "",
-    ]
+    for bit in range(BITS):
+        lines += [
+            f"XMloadn{bit} db{bit} y{bit} 0   0   sg13_lv_nmos w=0.42u l=0.13u ng=1",
+            f"XMloadp{bit} db{bit} y{bit} vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1",
+        ]
+    lines += ["", f".tran {TRAN_STEP:.6g} {edge(stop_clock(LAST_CHECK + SETTLE + 1)):.6g} 0 {MAX_STEP:.6g}", ""]
+    lines += control(vdd)
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
@@ -132,6 +200,28 @@ def start_time(record, threshold):
             raise RecordError(f"{name} rose {len(rises)} times, fewer than {RISES}")
         latest = max(latest, rises[RISES - 1])
     return latest
+
+
+def opening(record):
+    """First clock of the 1.0 V window, read back from the input's first step."""
+    time, source = record["time"], record["v(src)"]
+    middle = (LEVELS[0] + LEVELS[1]) / 2
+    falls = crossings(time, source, middle, "fall")
+    if len(falls) == 0:
+        raise RecordError(f"the input never leaves {LEVELS[0]:g} V")
+    leave = falls[0] - RAMP / 2
+    clock = round((leave - steps_at(0)[0]) / CLOCK)
+    if abs(leave - steps_at(clock)[0]) > 0.5e-9:
+        raise RecordError(f"the input leaves {LEVELS[0]:g} V at {leave * 1e9:.2f} ns, off the clock grid")
+    return clock
+
+
+def check_levels(record, first_clock):
+    """Every window must see its own input level at the source."""
+    for level, first, last in windows(first_clock):
+        held = average(record["time"], record["v(src)"], edge(first), edge(last))
+        if abs(held - level) > 1e-3:
+            raise RecordError(f"the input reads {held:.4f} V in the {level:g} V window")
 
 
 def counts(record, vdd, first, last):
@@ -171,15 +261,19 @@ def results(record, vdd):
     start = start_time(record, vdd / 2)
     if start > START_LIMIT:
         raise RecordError(f"the ring had not started at {START_LIMIT * 1e6:g} us (last phase at {start * 1e6:.3f} us)")
-    if start + SETTLE * CLOCK > edge(FIRST_WINDOW):
-        raise RecordError("the first window opens less than ten clocks after start-up")
+    first_clock = opening(record)
+    if edge(first_clock) < start + SETTLE * CLOCK:
+        raise RecordError(f"the first window opens at clock {first_clock}, less than {SETTLE} clocks after start-up")
+    if record["time"][-1] < edge(stop_clock(first_clock)) * (1 - 1e-6):
+        raise RecordError(f"the record ends at {record['time'][-1] * 1e6:.3f} us, before the last window closes")
+    check_levels(record, first_clock)
 
     means, samples = {}, {}
-    for level, first, last in windows():
+    for level, first, last in windows(first_clock):
         samples[level] = counts(record, vdd, first, last)
         means[level] = float(np.mean(samples[level]))
 
-    _, first, last = windows()[0]
+    _, first, last = windows(first_clock)[0]
     return {
         "start_us": start * 1e6,
         "count_1v0": means[1.0],
@@ -187,7 +281,7 @@ def results(record, vdd):
         "count_0v6": means[0.6],
         "span_counts": means[1.0] - means[0.6],
         "power_uw": power(record, vdd, edge(first), edge(last)) * 1e6,
-    }, samples
+    }, samples, first_clock
 
 
 # ----------------------------------------------------------------------------
@@ -217,18 +311,18 @@ def main():
         print(f"steps: {error}", file=sys.stderr)
         return 1
 
-    (folder / "steps.sp").write_text(deck(header, netlist, root))
+    (folder / "steps.sp").write_text(deck(header, netlist, root, vdd))
     try:
         used = simulate(folder)
-        record = read_record(folder / "steps.dat", COLUMNS, until=edge(STOP_CLOCK))
-        figures, samples = results(record, vdd)
+        record = read_record(folder / "steps.dat", COLUMNS)
+        figures, samples, first_clock = results(record, vdd)
     except RecordError as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1
 
     with open(folder / "steps.csv", "w") as out:
         out.write("level_v,clock,count\n")
-        for (level, first, _), values in zip(windows(), samples.values()):
+        for (level, first, _), values in zip(windows(first_clock), samples.values()):
             out.writelines(f"{level},{first + index},{value}\n" for index, value in enumerate(values))
     print(f"steps: ngspice used {used / 60:.1f} CPU minutes")
     for name, value in figures.items():

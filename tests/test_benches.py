@@ -156,15 +156,20 @@ def test_startup_fails_without_oscillation():
 # ----------------------------------------------------------------------------
 # Steps
 # ----------------------------------------------------------------------------
+OPENING = 50
 
-def steps_record(count_of, starts=1.0e-6, frequency=5e6, current=-1.5e-4, settle=2e-9):
+
+def steps_record(count_of, starts=1.0e-6, frequency=5e6, current=-1.5e-4, settle=2e-9, opening=OPENING):
     """Adder bits that change settle after each clock edge, and restored phases
     whose third rise is at starts + 2.25 / frequency plus 1 ns per phase."""
-    time = np.arange(0.0, steps.edge(steps.STOP_CLOCK) + STEP / 2, STEP)
+    time = np.arange(0.0, steps.edge(steps.stop_clock(opening)) + STEP / 2, STEP)
     clock = np.floor((time - steps.FIRST_EDGE - settle) / steps.CLOCK).astype(int)
-    level = np.full_like(time, steps.LEVELS[0][0])
-    for value, first in steps.LEVELS[1:]:
-        level[clock >= first] = value
+    source = np.interp(time, [0.0, 50e-9], [0.0, steps.LEVELS[0]])
+    for moment, before, after in zip(steps.steps_at(opening), steps.LEVELS, steps.LEVELS[1:]):
+        source += np.interp(time, [moment, moment + steps.RAMP], [0.0, after - before])
+    level = np.full_like(time, steps.LEVELS[0])
+    for value, (_, first, _) in zip(steps.LEVELS[1:], steps.windows(opening)[1:]):
+        level[clock >= first - steps.SETTLE] = value
     value = np.array([count_of(lev, number) for lev, number in zip(level, clock)])
     record = {"time": time}
     for bit in range(steps.BITS):
@@ -173,30 +178,50 @@ def steps_record(count_of, starts=1.0e-6, frequency=5e6, current=-1.5e-4, settle
         moment = np.clip(time - starts - phase * 1e-9, 0.0, None)
         record[f"v(xdut.ph{phase})"] = VDD / 2 * (1 - np.cos(2 * np.pi * frequency * moment))
     record["i(vdd)"] = np.full_like(time, current)
-    record["v(vin)"] = level
-    record["v(src)"] = level + 0.012
+    record["v(src)"] = source
+    record["v(vin)"] = source - 0.012
     return record
 
 
 def test_steps_known_means():
     # 1.0 V alternates 6 and 7, 0.8 V holds 5, 0.6 V alternates 3 and 4.
     pattern = {1.0: (6, 7), 0.8: (5, 5), 0.6: (3, 4)}
-    figures, samples = steps.results(steps_record(lambda level, clock: pattern[level][clock % 2]), VDD)
+    figures, samples, first = steps.results(steps_record(lambda level, clock: pattern[level][clock % 2]), VDD)
+    assert first == OPENING
     assert figures["count_1v0"] == pytest.approx(6.5)
     assert figures["count_0v8"] == pytest.approx(5.0)
     assert figures["count_0v6"] == pytest.approx(3.5)
     assert figures["span_counts"] == pytest.approx(3.0)
-    assert figures["power_uw"] == pytest.approx(1.5e-4 * 1.2e6 + 1.0 * 0.012 / 100 * 1e6)
+    assert figures["power_uw"] == pytest.approx(1.5e-4 * 1.2e6 + 0.988 * 0.012 / 100 * 1e6, rel=1e-3)
     assert figures["start_us"] == pytest.approx(1.0 + 2.25 / 5 + 0.010, abs=1e-5)
-    assert samples[1.0][:2] == [pattern[1.0][steps.FIRST_WINDOW % 2], pattern[1.0][(steps.FIRST_WINDOW + 1) % 2]]
+    assert samples[1.0][:2] == [pattern[1.0][OPENING % 2], pattern[1.0][(OPENING + 1) % 2]]
 
 
 def test_steps_samples_after_the_adder_settles():
     # Each count is the clock number modulo 12, so a sample taken one clock
     # early or late moves every value.
-    figures, samples = steps.results(steps_record(lambda level, clock: clock % 12, settle=8e-9), VDD)
-    for (_, first, last), values in zip(steps.windows(), samples.values()):
-        assert values == [clock % 12 for clock in range(first, last)]
+    _, samples, first = steps.results(steps_record(lambda level, clock: clock % 12, settle=8e-9), VDD)
+    for (_, start, stop), values in zip(steps.windows(first), samples.values()):
+        assert values == [clock % 12 for clock in range(start, stop)]
+
+
+def test_steps_opening_follows_the_input():
+    for opening in (15, 61):
+        assert steps.opening(steps_record(lambda level, clock: 5, opening=opening)) == opening
+    record = steps_record(lambda level, clock: 5)
+    late = dict(record, **{"v(src)": np.interp(record["time"] - 7e-9, record["time"], record["v(src)"])})
+    with pytest.raises(RecordError, match="off the clock grid"):
+        steps.opening(late)
+    flat = dict(record, **{"v(src)": np.full_like(record["time"], 1.0)})
+    with pytest.raises(RecordError, match="never leaves"):
+        steps.opening(flat)
+
+
+def test_steps_fails_on_wrong_level():
+    record = steps_record(lambda level, clock: 5)
+    low = dict(record, **{"v(src)": np.where(record["time"] > steps.edge(OPENING + 150), record["v(src)"] - 0.01, record["v(src)"])})
+    with pytest.raises(RecordError, match="0.8 V window"):
+        steps.results(low, VDD)
 
 
 def test_steps_average_of_known_signals():
@@ -212,7 +237,12 @@ def test_steps_average_of_known_signals():
 
 def test_steps_fails_on_late_start():
     with pytest.raises(RecordError, match="not started"):
-        steps.results(steps_record(lambda level, clock: 5, starts=2.5e-6), VDD)
+        steps.results(steps_record(lambda level, clock: 5, starts=2.5e-6, opening=75), VDD)
+
+
+def test_steps_fails_on_early_window():
+    with pytest.raises(RecordError, match="less than 10 clocks"):
+        steps.results(steps_record(lambda level, clock: 5, starts=1.0e-6, opening=40), VDD)
 
 
 def test_steps_fails_on_stopped_phase_or_mid_rail_sample():
@@ -227,28 +257,38 @@ def test_steps_fails_on_stopped_phase_or_mid_rail_sample():
 
 def test_steps_fails_on_short_record():
     record = steps_record(lambda level, clock: 5)
-    keep = record["time"] < steps.edge(steps.STOP_CLOCK - 20)
-    with pytest.raises(RecordError, match="ends before"):
+    keep = record["time"] < steps.edge(steps.stop_clock(OPENING) - 20)
+    with pytest.raises(RecordError, match="before the last window"):
         steps.results({name: values[keep] for name, values in record.items()}, VDD)
 
 
 def test_steps_fails_on_cut_or_garbled_file(tmp_path):
     record = steps_record(lambda level, clock: 5)
     names = steps.COLUMNS
-    rows = [" ".join(f"{record[name][index]:.9e}" for name in ["time", *names]) for index in range(0, len(record["time"]), 50)]
+    rows = [" ".join(f"{record[name][index]:.9e}" for name in ["time", *names]) for index in range(len(record["time"]))]
     whole = "time " + " ".join(names) + "\n" + "\n".join(rows) + "\n"
-    (tmp_path / "cut.dat").write_text("\n".join(whole.splitlines()[: len(rows) // 2]) + "\n")
-    with pytest.raises(RecordError, match="before"):
-        read_record(tmp_path / "cut.dat", names, until=steps.edge(steps.STOP_CLOCK))
+    (tmp_path / "cut.dat").write_text(whole[: len(whole) // 2].rsplit("\n", 1)[0] + "\n")
+    with pytest.raises(RecordError, match="before the last window"):
+        steps.results(read_record(tmp_path / "cut.dat", names), VDD)
     (tmp_path / "garbled.dat").write_text(whole.replace(rows[30], rows[30].replace("e", "x", 1)))
     with pytest.raises(RecordError, match="unreadable"):
-        read_record(tmp_path / "garbled.dat", names, until=steps.edge(steps.STOP_CLOCK))
+        read_record(tmp_path / "garbled.dat", names)
 
 
-def test_steps_windows_follow_start_rule():
-    level, first, last = steps.windows()[0]
-    assert steps.edge(first) - steps.START_LIMIT >= steps.SETTLE * steps.CLOCK
-    assert [last - first for _, first, last in steps.windows()] == [100, 100, 100]
-    for (_, first, _), (_, change) in zip(steps.windows()[1:], steps.LEVELS[1:]):
-        assert first - change == steps.SETTLE
-    assert steps.windows()[-1][2] <= steps.STOP_CLOCK
+def test_steps_schedule_follows_start_rule():
+    assert steps.edge(steps.LAST_CHECK) >= steps.START_LIMIT > steps.edge(steps.LAST_CHECK - 1)
+    assert [last - first for _, first, last in steps.windows(OPENING)] == [100, 100, 100]
+    for (_, before, _), (_, after, _) in zip(steps.windows(OPENING), steps.windows(OPENING)[1:]):
+        assert after - before == steps.COUNTED + steps.SETTLE
+    for moment, (_, _, last) in zip(steps.steps_at(OPENING), steps.windows(OPENING)):
+        assert steps.edge(last) - moment == pytest.approx(steps.CLOCK / 2)
+    assert steps.stop_clock(OPENING) == OPENING + 320
+
+
+def test_steps_deck_schedules_from_start():
+    text = steps.deck("header.spice", "netlist.spice", Path(__file__).resolve().parents[1], VDD)
+    assert f"gt {VDD / 2:g}" in text
+    assert text.count("let rises") == steps.PHASES
+    assert f"let opening = clock + {steps.SETTLE + 1}" in text
+    assert "alter @vsrc[pwl]" in text
+    assert f"if clock >= {steps.LAST_CHECK}" in text

@@ -25,12 +25,40 @@ from a schematic simulation in ngspice with the kit's models, and the run
 that made it is named beside it. No figure comes from the model or from an
 extracted layout yet, because neither exists.
 
-RESULTS_TABLE
+| Figure | tt | slow_cold | fast_hot | Limit | Run |
+|---|---|---|---|---|---|
+| Tuning nonlinearity (%) | 0.148 | 0.261 | 0.635 (missed) | at most 0.5 | tune |
+| Ring frequency at 1.0 V (MHz) | 6.07 | 5.04 | 7.26 | at most 12.5 | tune |
+| Ring frequency at 0.6 V (MHz) | 2.37 | 1.49 | 3.35 | | tune |
+| Count span from the tuning curve | 3.25 | 3.12 | 3.44 | | tune |
+| Shortest restored half-period (ns) | 81.8 | 98.5 | 68.2 | at least 40 | tune |
+| Largest restorer delay (ns) | 6.46 | 8.53 | 5.46 | at most 10 | tune |
+| Restored duty cycle (%) | 50.1 to 50.4 | 50.1 to 50.4 | 50.2 to 50.4 | | tune |
+| Start-up time (us) | 1.14 | 1.92 | 1.02 | at most 10 | startup |
+| Mode ratio | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 | startup |
+| Count span, whole modulator | not measured | not measured | not measured | at least 3.0 (tt), 2.0 | steps |
+| Power at 1.0 V input (uW) | not measured | | | at most 360 | steps |
+
+The tune and startup figures come from `signoff sim signoff/ermo.toml BENCH
+--corner CORNER --samples 0` on the schematic, one run a corner. With its 10
+mismatch samples at tt, the tune bench gave 0.15 to 0.16% and 6.02 to
+6.06 MHz in nine samples, while sample 1 locked into a wrong ring mode (design
+notes, section 2.7). The steps bench (`signoff sim signoff/ermo.toml steps
+--corner tt`) aborts at 1.72 us with "timestep too small", so the whole
+modulator has not converted yet (design notes, section 4.1).
 
 The CPU time of the whole-modulator steps bench is recorded below for each
 corner, because it is the longest run of the sign-off.
 
-STEPS_TABLE
+| Corner | Steps CPU time |
+|---|---|
+| tt | aborted at 1.72 us of 14 us after about 10 CPU minutes |
+| slow_cold | not run outside CI |
+| fast_hot | not run outside CI |
+
+A shortened steps deck with reltol = 1e-4 runs through, at about 730 CPU s
+per simulated microsecond, so a whole run would take about three hours a
+corner.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
