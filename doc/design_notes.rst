@@ -238,3 +238,23 @@ function_typical, function and power therefore have no value yet and stand
 on the pending list. The earlier ring of 2 um devices ran the same bench at
 about 300 CPU s per us, so the large ring nodes (about 1.9 pF each) next to
 the fast kit cells are the likely cause.
+
+4.2 Where the abort comes from
+------------------------------
+
+The same shortened deck was cut down to find the part that the abort needs
+(gear, KLU, tt, 1.2 us). The table below gives the results.
+
+========================================================= ===================
+Deck                                                      Result
+========================================================= ===================
+ermo_vco alone, supply ramped in 20 ns                    runs, 139 CPU s
+ermo_vco alone, supply on from the start                  runs, 103 CPU s
+ermo_vco and ermo_readout, no adder, no load flip-flops   aborts at 0.19 us
+whole modulator without the adder                         aborts at 0.34 us
+whole modulator with the clock held low                   aborts at 0.33 us
+========================================================= ===================
+
+The abort needs the readout beside the ring but no clock edge, so the
+flip-flops' data path (open while the clock is low) next to the large ring
+nodes is the next place to look.
