@@ -211,8 +211,9 @@ latch or a start-up aid without giving back the nonlinearity of section 2.3.
 4.1 Steps bench aborts at the sized ring
 ----------------------------------------
 
-With the sized ring, the steps bench at tt stops with "timestep too small"
-at 1.72 us (node clk), before the first counting window.
+With the sized ring, the steps bench stops with "timestep too small" before
+the first counting window, at 0.56 us (tt), 1.09 us (slow_cold) and 0.53 us
+(fast_hot) in the whole sign-off run.
 Shortened copies of its deck (1.2 us, schematic, tt, one ngspice thread)
 gave the results below.
 

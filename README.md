@@ -43,19 +43,22 @@ The tune and startup figures come from `signoff sim signoff/ermo.toml BENCH
 --corner CORNER --samples 0` on the schematic, one run a corner. With its 10
 mismatch samples at tt, the tune bench gave 0.15 to 0.16% and 6.02 to
 6.06 MHz in nine samples, while sample 1 locked into a wrong ring mode (design
-notes, section 2.7). The steps bench (`signoff sim signoff/ermo.toml steps
---corner tt`) aborts at 1.72 us with "timestep too small", so the whole
-modulator has not converted yet (design notes, section 4.1).
+notes, section 2.7). The steps bench aborts with "timestep too small" at 0.56 us (tt),
+1.09 us (slow_cold) and 0.53 us (fast_hot) in the whole sign-off run
+(`signoff run signoff/ermo.toml`), so the whole modulator has not converted
+yet (design notes, section 4.1).
 
 The CPU time of the whole-modulator steps bench is recorded below for each
 corner, because it is the longest run of the sign-off.
 
-| Corner | Steps CPU time |
+| Corner | Steps run time in the sign-off run |
 |---|---|
-| tt | aborted at 1.72 us of 14 us after about 10 CPU minutes |
-| slow_cold | not run outside CI |
-| fast_hot | not run outside CI |
+| tt | aborted at 0.56 us of 14 us after 5.0 minutes (wall clock) |
+| slow_cold | aborted at 1.09 us of 14 us after 8.3 minutes (wall clock) |
+| fast_hot | aborted at 0.53 us of 14 us after 5.5 minutes (wall clock) |
 
+The bench prints its CPU time only when ngspice finishes, so the times above
+are wall-clock times of runs that shared eight cores.
 A shortened steps deck with reltol = 1e-4 runs through, at about 730 CPU s
 per simulated microsecond, so a whole run would take about three hours a
 corner.
