@@ -231,7 +231,7 @@ gear, KLU, abstol 1e-10, vntol 1e-5              aborts at 0.25 us (clk)
 gear, reltol = 1e-4                              runs, 800 CPU s per us
 gear, KLU, reltol = 1e-4                         runs, 730 CPU s per us
 gear, maxord = 1                                 short of 1.2 us after 450 CPU s
-gear, KLU, maxstep = 0.1 ns (whole 15.25 us)     past start-up, unfinished at 48 CPU min
+gear, KLU, maxstep = 0.1 ns (whole 15.25 us)     past start-up, stopped at the 60-minute limit
 ================================================ ============================
 
 At 730 CPU s per simulated microsecond the 14 us of the bench would take
