@@ -166,6 +166,22 @@ cause. The kit's model gives a 28 um single finger 65 uA, and four 7 um
 fingers or ng = 4 only 38 uA. The cells therefore keep single fingers, as
 swept, and the layout must draw each device as one finger.
 
+2.7 One mismatch sample in a wrong mode
+---------------------------------------
+
+Each diagonal of the ring (p0, n1, p2 and so on, and its complement) is an
+inverting loop of eleven inverters, and only the latches hold the two loops
+in antiphase. With the latch at a quarter of the main widths, mismatch
+sample 1 of 10 at tt locked into a mode with pairs of nearly coincident
+phase edges and a period about 1.6 times shorter (201 ns at 0.675 V against
+327 ns nominal). Its tune post stops at the 1% check on phase periods, so
+tuning_nonlinearity_mismatch and ring_frequency_mismatch have no value for
+that sample. The other nine samples read 0.15 to 0.16% and 6.02 to
+6.06 MHz (schematic, ``signoff sim`` tune at tt with its 10 samples). The
+cause is the weak latch that the tuning curve asked for, and the rows stay
+on the pending list. A fix must hold the antiphase lock with a stronger
+latch or a start-up aid without giving back the nonlinearity of section 2.3.
+
 3. Start-up and planted faults
 ==============================
 
@@ -188,22 +204,6 @@ copy). The tuning_nonlinearity row already misses at fast_hot without the
 fault, so no row of the specification goes from pass to fail. The fault is
 therefore not entered in the sign-off configuration, and it stays on the
 pending list.
-
-2.7 One mismatch sample in a wrong mode
----------------------------------------
-
-Each diagonal of the ring (p0, n1, p2 and so on, and its complement) is an
-inverting loop of eleven inverters, and only the latches hold the two loops
-in antiphase. With the latch at a quarter of the main widths, mismatch
-sample 1 of 10 at tt locked into a mode with pairs of nearly coincident
-phase edges and a period about 1.6 times shorter (201 ns at 0.675 V against
-327 ns nominal). Its tune post stops at the 1% check on phase periods, so
-tuning_nonlinearity_mismatch and ring_frequency_mismatch have no value for
-that sample. The other nine samples read 0.15 to 0.16% and 6.02 to
-6.06 MHz (schematic, ``signoff sim`` tune at tt with its 10 samples). The
-cause is the weak latch that the tuning curve asked for, and the rows stay
-on the pending list. A fix must hold the antiphase lock with a stronger
-latch or a start-up aid without giving back the nonlinearity of section 2.3.
 
 4. Whole-modulator transient
 ============================
@@ -260,3 +260,39 @@ whole modulator with the clock held low                   aborts at 0.33 us
 The abort needs the readout beside the ring but no clock edge, so the
 flip-flops' data path (open while the clock is low) next to the large ring
 nodes is the next place to look.
+
+4.3 Fixed schedule with a short step
+------------------------------------
+
+The deck's pause at every clock until the ring had started stalled at a
+0.1 ns maximum step. The steps deck now runs without pauses on a fixed
+schedule. The supply is on from the operating point, the input reaches 1.0 V
+at 50 ns, and the first window opens at clock 60 (2.41 us), ten clocks after
+the latest start that the bench accepts. The start is read back from the
+record, and the bench fails if a phase has not risen three times by 2 us.
+The run ends at 15.21 us, with gear, KLU and a 0.1 ns maximum step.
+
+The table below gives the runs of this deck on the schematic, three corners
+side by side on eight cores, each through ``signoff sim`` steps. The
+shortened copies stop at 0.8 us and give no figures.
+
+============================ ============================================
+Run                          Result
+============================ ============================================
+0.8 us, tt                   no abort, 6.3 minutes, every phase
+                             started by 0.57 us
+0.8 us, slow_cold            no abort, 6.3 minutes, started by 0.57 us
+0.8 us, fast_hot             no abort, 6.3 minutes, started by 0.35 us
+15.21 us, every corner       no abort, but not finished when the 100-minute
+                             limit of the bench ended it
+============================ ============================================
+
+Each run kept one core busy, so its wall-clock time is its CPU time. The
+shortened runs cost about 470 CPU s per simulated microsecond, and the
+whole runs more than 390 s per microsecond, against about 240 s in the
+review run of the same circuit recorded in the tool notes. The cause of the
+difference was not found. A whole steps run therefore needs more than
+100 minutes a corner on this machine, which the sign-off run cannot hold
+inside its time budget, since the three steps runs start only after the
+tune runs. function_typical, function and power stay on the pending list,
+and the bench keeps its 60-minute limit so that CI ends in time.

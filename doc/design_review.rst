@@ -58,7 +58,7 @@ stands in the pending list until it exists.
        every phase has risen three times and ten more clocks have passed,
        and the bench fails if the ring has not started within 2 us.
      - steps bench (ermo/steps.py) at every corner, and the unit tests
-       test_steps_fails_on_late_start and test_steps_windows_follow_start_rule.
+       test_steps_fails_on_late_start and test_steps_schedule_follows_start_rule.
    * - 4
      - Two 100-clock means differ by up to 0.02 counts through their start
        phase alone, 1% of a 2-count span.
@@ -80,7 +80,9 @@ stands in the pending list until it exists.
        clock and outgrows the default 30-minute limit of a run.
      - Breaks the sign-off run at fast_hot
      - The steps bench takes 60 minutes, is never a fault's target, and its
-       CPU time is recorded at each corner.
+       CPU time is recorded at each corner. A whole run with the 0.1 ns
+       step needs more than 100 minutes a corner, so the rows of the whole
+       modulator stay on the pending list (design notes, section 4.3).
      - steps bench in CI, CPU time in the README results.
    * - 7
      - A 7 MHz typical target puts fast_hot at 11 to 12 MHz, where a 45%

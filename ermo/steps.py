@@ -25,8 +25,6 @@ RAMP = 5e-9
 SETTLE = 10
 COUNTED = 100
 START_LIMIT = 2e-6
-FIRST_CHECK = 3
-LAST_CHECK = math.ceil((START_LIMIT - FIRST_EDGE) / CLOCK)
 PHASES = 11
 BITS = 4
 RISES = 3
@@ -34,9 +32,13 @@ RISES = 3
 # ----------------------------------------------------------------------------
 # Simulator settings
 # ----------------------------------------------------------------------------
+# The step is held at 0.1 ns and the supply is on from the operating point.
+# Longer steps, or a supply ramp, leave the kit's MOS gate-current branch
+# outside Newton's reach at a switching edge, and the run ends in "timestep
+# too small".
 OPTIONS = ".option method=gear klu"
 TRAN_STEP = 0.2e-9
-MAX_STEP = 1e-9
+MAX_STEP = 0.1e-9
 
 # ----------------------------------------------------------------------------
 # Record columns
@@ -70,6 +72,12 @@ def steps_at(opening):
     return [edge(first + COUNTED) - CLOCK / 2 for _, first, _ in windows(opening)[:-1]]
 
 
+# The schedule is fixed. The first window opens SETTLE clocks after the latest
+# start that the bench accepts, and the start is read back from the record.
+OPENING = math.ceil((START_LIMIT + SETTLE * CLOCK - FIRST_EDGE) / CLOCK - 1e-9)
+STOP = edge(stop_clock(OPENING))
+
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
@@ -80,67 +88,20 @@ def modulator(root):
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def control(vdd):
-    """Pauses at each clock edge until every restored phase has risen three
-    times, then writes the input steps into the running source with alter.
+def source():
+    """Input PWL: up to the first level at 50 ns, then a step after each window."""
+    points = ["0 0", f"50e-9 {LEVELS[0]:g}"]
+    for moment, before, after in zip(steps_at(OPENING), LEVELS, LEVELS[1:]):
+        points += [f"{moment:.6g} {before:g}", f"{moment + RAMP:.6g} {after:g}"]
+    return "pwl(" + " ".join(points) + ")"
 
-    The windows open SETTLE + 1 clocks after that edge, because a pause lands
-    one time step late. Without a start by LAST_CHECK the run ends there.
-    """
+
+def control():
     columns = " ".join(COLUMNS)
-    lines = [
+    return [
         ".control",
         f"save {columns}",
-        f"let clock = {FIRST_CHECK}",
-        f"let limit = {FIRST_EDGE:.6g} + clock * {CLOCK:.6g}",
-        "stop when time > $&limit",
         "run",
-        "let ready = 0",
-        "while ready = 0",
-        "  let fewest = 1000",
-    ]
-    for name in RESTORED:
-        lines += [
-            f"  let above = {name} gt {vdd / 2:.6g}",
-            "  let points = length(above)",
-            "  let rises = mean(above[1,points-1] * (1 - above[0,points-2])) * (points - 1)",
-            "  if rises < fewest",
-            "    let fewest = rises",
-            "  end",
-        ]
-    lines += [
-        f"  if fewest >= {RISES}",
-        "    let ready = 1",
-        "  else",
-        f"    if clock >= {LAST_CHECK}",
-        "      let ready = 2",
-        "    else",
-        "      let clock = clock + 1",
-        f"      let limit = {FIRST_EDGE:.6g} + clock * {CLOCK:.6g}",
-        "      delete all",
-        "      stop when time > $&limit",
-        "      resume",
-        "    end",
-        "  end",
-        "end",
-        "if ready = 1",
-        f"  let opening = clock + {SETTLE + 1}",
-    ]
-    points = ["0 0", f"50e-9 {LEVELS[0]:g}"]
-    for index, (before, after) in enumerate(zip(LEVELS, LEVELS[1:])):
-        shift = index * (COUNTED + SETTLE) + COUNTED
-        lines += [
-            f"  let leave{index} = {FIRST_EDGE - CLOCK / 2:.6g} + (opening + {shift}) * {CLOCK:.6g}",
-            f"  let reach{index} = leave{index} + {RAMP:.6g}",
-        ]
-        points += [f"$&leave{index} {before:g}", f"$&reach{index} {after:g}"]
-    lines += [
-        f"  let final = {FIRST_EDGE:.6g} + (opening + {stop_clock(0)}) * {CLOCK:.6g}",
-        f"  alter @vsrc[pwl] = [ {' '.join(points)} ]",
-        "  delete all",
-        "  stop when time > $&final",
-        "  resume",
-        "end",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -148,10 +109,9 @@ def control(vdd):
         "quit",
         ".endc",
     ]
-    return lines
 
 
-def deck(header, netlist, root, vdd):
+def deck(header, netlist, root):
     lines = [
         "ERMO steps: whole modulator at three input levels",
         f'.include "{header}"',
@@ -160,8 +120,8 @@ def deck(header, netlist, root, vdd):
         OPTIONS,
         "",
         "* supply, input, clock and reset",
-        "Vdd vdd 0 pwl(0 0 20n {vdd})",
-        f"Vsrc src 0 pwl(0 0 50n {LEVELS[0]:g})",
+        "Vdd vdd 0 {vdd}",
+        f"Vsrc src 0 {source()}",
         f"Rsrc src vin {SOURCE_RESISTANCE:g}",
         f"Vclk clksrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} 0.5n 0.5n {CLOCK / 2 - 0.5e-9:.6g} {CLOCK:.6g})",
         "Rclk clksrc clk 50",
@@ -181,8 +141,8 @@ def deck(header, netlist, root, vdd):
             f"XMloadn{bit} db{bit} y{bit} 0   0   sg13_lv_nmos w=0.42u l=0.13u ng=1",
             f"XMloadp{bit} db{bit} y{bit} vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1",
         ]
-    lines += ["", f".tran {TRAN_STEP:.6g} {edge(stop_clock(LAST_CHECK + SETTLE + 1)):.6g} 0 {MAX_STEP:.6g}", ""]
-    lines += control(vdd)
+    lines += ["", f".tran {TRAN_STEP:.6g} {STOP:.6g} 0 {MAX_STEP:.6g}", ""]
+    lines += control()
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -311,7 +271,7 @@ def main():
         print(f"steps: {error}", file=sys.stderr)
         return 1
 
-    (folder / "steps.sp").write_text(deck(header, netlist, root, vdd))
+    (folder / "steps.sp").write_text(deck(header, netlist, root))
     try:
         used = simulate(folder)
         record = read_record(folder / "steps.dat", COLUMNS)

@@ -276,7 +276,8 @@ def test_steps_fails_on_cut_or_garbled_file(tmp_path):
 
 
 def test_steps_schedule_follows_start_rule():
-    assert steps.edge(steps.LAST_CHECK) >= steps.START_LIMIT > steps.edge(steps.LAST_CHECK - 1)
+    latest = steps.START_LIMIT + steps.SETTLE * steps.CLOCK
+    assert steps.edge(steps.OPENING) >= latest > steps.edge(steps.OPENING - 1)
     assert [last - first for _, first, last in steps.windows(OPENING)] == [100, 100, 100]
     for (_, before, _), (_, after, _) in zip(steps.windows(OPENING), steps.windows(OPENING)[1:]):
         assert after - before == steps.COUNTED + steps.SETTLE
@@ -285,10 +286,20 @@ def test_steps_schedule_follows_start_rule():
     assert steps.stop_clock(OPENING) == OPENING + 320
 
 
-def test_steps_deck_schedules_from_start():
-    text = steps.deck("header.spice", "netlist.spice", Path(__file__).resolve().parents[1], VDD)
-    assert f"gt {VDD / 2:g}" in text
-    assert text.count("let rises") == steps.PHASES
-    assert f"let opening = clock + {steps.SETTLE + 1}" in text
-    assert "alter @vsrc[pwl]" in text
-    assert f"if clock >= {steps.LAST_CHECK}" in text
+def test_steps_deck_follows_schedule():
+    text = steps.deck("header.spice", "netlist.spice", Path(__file__).resolve().parents[1])
+    source = next(line for line in text.splitlines() if line.startswith("Vsrc"))
+    values = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[0::2], values[1::2]))
+    assert points[:2] == [(0.0, 0.0), (50e-9, steps.LEVELS[0])]
+    for index, moment in enumerate(steps.steps_at(steps.OPENING)):
+        leave, reach = points[2 + 2 * index], points[3 + 2 * index]
+        assert leave == (pytest.approx(moment), steps.LEVELS[index])
+        assert reach == (pytest.approx(moment + steps.RAMP), steps.LEVELS[index + 1])
+    opened = steps.opening(steps_record(lambda level, clock: 5, opening=steps.OPENING))
+    assert opened == steps.OPENING
+    tran = next(line for line in text.splitlines() if line.startswith(".tran")).split()
+    assert float(tran[2]) == pytest.approx(steps.STOP)
+    assert float(tran[4]) == pytest.approx(0.1e-9)
+    assert "Vdd vdd 0 {vdd}" in text
+    assert "stop when" not in text and "resume" not in text

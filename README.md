@@ -43,25 +43,23 @@ The tune and startup figures come from `signoff sim signoff/ermo.toml BENCH
 --corner CORNER --samples 0` on the schematic, one run a corner. With its 10
 mismatch samples at tt, the tune bench gave 0.15 to 0.16% and 6.02 to
 6.06 MHz in nine samples, while sample 1 locked into a wrong ring mode (design
-notes, section 2.7). The steps bench aborts with "timestep too small" at 0.56 us (tt),
-1.09 us (slow_cold) and 0.53 us (fast_hot) in the whole sign-off run
-(`signoff run signoff/ermo.toml`), so the whole modulator has not converted
-yet (design notes, section 4.1).
+notes, section 2.7).
 
-The CPU time of the whole-modulator steps bench is recorded below for each
-corner, because it is the longest run of the sign-off.
+The steps bench runs the whole modulator on a fixed schedule with the supply
+on from the start and a 0.1 ns maximum step (design notes, section 4.3). It
+no longer aborts, but a whole run does not finish inside its time limit, so
+the whole modulator has no figure yet. The table below gives the runs of the
+steps deck made so far, each through `signoff sim` on the schematic, three
+corners side by side on eight cores.
 
-| Corner | Steps run time in the sign-off run |
-|---|---|
-| tt | aborted at 0.56 us of 14 us after 5.0 minutes (wall clock) |
-| slow_cold | aborted at 1.09 us of 14 us after 8.3 minutes (wall clock) |
-| fast_hot | aborted at 0.53 us of 14 us after 5.5 minutes (wall clock) |
+| Corner | Shortened deck, 0.8 us | Whole deck, 15.21 us |
+|---|---|---|
+| tt | no abort, 6.3 CPU minutes | no abort, not finished after 100 minutes |
+| slow_cold | no abort, 6.3 CPU minutes | no abort, not finished after 100 minutes |
+| fast_hot | no abort, 6.3 CPU minutes | no abort, not finished after 100 minutes |
 
-The bench prints its CPU time only when ngspice finishes, so the times above
-are wall-clock times of runs that shared eight cores.
-A shortened steps deck with reltol = 1e-4 runs through, at about 730 CPU s
-per simulated microsecond, so a whole run would take about three hours a
-corner.
+In the sign-off run the bench keeps its 60-minute limit, so that CI ends
+within its time budget, and its three runs time out there.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
