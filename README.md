@@ -59,7 +59,9 @@ corners side by side on eight cores.
 | fast_hot | no abort, 6.3 CPU minutes | no abort, not finished after 100 minutes |
 
 In the sign-off run the bench keeps its 60-minute limit, so that CI ends
-within its time budget, and its three runs time out there.
+within its time budget, and its three runs time out there. The whole
+`.ci/run` of commit d20769a took 75 minutes (4,516 s) on eight cores, of
+which the sign-off run took 4,508 s, with verdict SIGNOFF OPEN.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
