@@ -33,9 +33,8 @@ RISES = 3
 # Simulator settings
 # ----------------------------------------------------------------------------
 # The step is held at 0.1 ns and the supply is on from the operating point.
-# Longer steps, or a supply ramp, leave the kit's MOS gate-current branch
-# outside Newton's reach at a switching edge, and the run ends in "timestep
-# too small".
+# With longer steps, or with a supply ramp, the kit cells' switching edges
+# end the run in "timestep too small".
 OPTIONS = ".option method=gear klu"
 TRAN_STEP = 0.2e-9
 MAX_STEP = 0.1e-9

@@ -50,13 +50,13 @@ on from the start and a 0.1 ns maximum step (design notes, section 4.3). It
 no longer aborts, but a whole run does not finish inside its time limit, so
 the whole modulator has no figure yet. The table below gives the runs of the
 steps deck made so far, each through `signoff sim` on the schematic, three
-corners side by side on eight cores.
+corners side by side on eight cores, each run keeping one core busy.
 
 | Corner | Shortened deck, 0.8 us | Whole deck, 15.21 us |
 |---|---|---|
-| tt | no abort, 6.3 CPU minutes | no abort, not finished after 100 minutes |
-| slow_cold | no abort, 6.3 CPU minutes | no abort, not finished after 100 minutes |
-| fast_hot | no abort, 6.3 CPU minutes | no abort, not finished after 100 minutes |
+| tt | no abort, 6.3 minutes | no abort, not finished after 100 minutes |
+| slow_cold | no abort, 6.3 minutes | no abort, not finished after 100 minutes |
+| fast_hot | no abort, 6.3 minutes | no abort, not finished after 100 minutes |
 
 In the sign-off run the bench keeps its 60-minute limit, so that CI ends
 within its time budget, and its three runs time out there. The whole
