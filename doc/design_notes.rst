@@ -291,8 +291,68 @@ Each run kept one core busy, so its wall-clock time is its CPU time. The
 shortened runs cost about 470 CPU s per simulated microsecond, and the
 whole runs more than 390 s per microsecond, against about 240 s in the
 review run of the same circuit recorded in the tool notes. The cause of the
-difference was not found. A whole steps run therefore needs more than
-100 minutes a corner on this machine, which the sign-off run cannot hold
-inside its time budget, since the three steps runs start only after the
-tune runs. function_typical, function and power stay on the pending list,
-and the bench keeps its 60-minute limit so that CI ends in time.
+difference is taken up in section 4.4. A whole steps run needed more than
+100 minutes a corner on the machine of these runs, which the sign-off run
+could not hold inside its time budget, since the three steps runs start
+only after the tune runs.
+
+4.4 Cost of a time point
+------------------------
+
+A profile of a 0.1 us copy of the steps deck at tt (``perf record`` on
+ngspice, run alone) puts about 70% of the time in the PSP model's own code
+(its evaluation, Jacobian and right-hand side) and a further 12% in the
+power, logarithm and exponential functions that it calls. The matrix
+factor and solve take under 5%. One Newton iteration of the whole modulator
+costs 9.3 ms on one core, so the run time follows the number of Newton
+iterations.
+
+That number changes little with the maximum step. A longer step gives fewer
+time points but more iterations at each, because the switching edges of the
+kit cells need more Newton steps to converge. The table below gives
+1.5 us copies of the deck at fast_hot through ``signoff sim`` steps, each on
+one core with four to seven runs side by side. The iteration counts are
+comparable between runs, and the seconds only roughly.
+
+======================================= ========== ========= =======
+Settings (all with KLU)                 Iterations Points    CPU s
+======================================= ========== ========= =======
+gear, 0.1 ns                            60,736     16,343    572
+gear, 0.1 ns, vntol 1e-5, abstol 1e-11  59,374     16,330    568
+trap, 0.1 ns                            55,045     15,568    512
+gear, 0.1 ns, reltol 2e-3               55,992     15,740    593
+gear, 0.1 ns, reltol 2e-3, vntol 1e-5,  53,809     15,739    499
+abstol 1e-11
+gear, 0.11 ns                           55,675     14,928    584
+gear, 0.125 ns                          52,540     13,420    557
+gear, 0.14 ns                           51,008     12,277    541
+======================================= ========== ========= =======
+
+None of these runs aborted, but a step over 0.1 ns saves at most a sixth of
+the iterations, and 0.15 ns stopped at fast_hot after 0.53 us in the runs
+of the tool notes (section on the whole-modulator transient). Only the
+0.1 ns step has gone through whole runs at every corner. The bench keeps it
+and gear, and
+takes reltol 2e-3, vntol 1e-5 and abstol 1e-11, which cut the iterations
+by about a tenth. Whole 15.21 us runs with these tolerances, six side by
+side on eight cores, each on one core, gave the figures below. They ran
+through ``signoff sim`` steps on a copy of the bench that added ngspice's
+``rusage`` report and a 150-minute limit. The trap runs used the same
+tolerances.
+
+=============== ========== ============ ======== ===================== ====== =====
+Run             Iterations CPU minutes  Start us Counts 1.0/0.8/0.6 V  Span   uW
+=============== ========== ============ ======== ===================== ====== =====
+gear, tt        482,158    69.1         0.570    5.33 / 3.72 / 2.09    3.24   210
+gear, slow_cold 447,231    64.3         0.568    4.44 / 2.89 / 1.32    3.12   159
+gear, fast_hot  519,300    72.8         0.355    6.39 / 4.70 / 2.95    3.44   278
+trap, tt        486,396    69.0         0.570    5.33 / 3.71 / 2.09    3.24   210
+trap, slow_cold 463,921    66.9         0.568    4.44 / 2.88 / 1.31    3.13   159
+trap, fast_hot  503,573    70.9         0.355    6.39 / 4.70 / 2.95    3.44   280
+=============== ========== ============ ======== ===================== ====== =====
+
+The counts agree to 0.02 with those of the review run at the default
+tolerances in the tool notes. Every phase had risen three times by 0.57 us,
+well inside the bench's 2 us. The bench's limit is raised to 90 minutes, a
+quarter above the slowest run, so that the sign-off run still ends inside
+the CI time budget.

@@ -79,10 +79,10 @@ stands in the pending list until it exists.
      - The whole-modulator run at fast_hot makes 7.3 restored toggles a
        clock and outgrows the default 30-minute limit of a run.
      - Breaks the sign-off run at fast_hot
-     - The steps bench takes 60 minutes, is never a fault's target, and its
-       CPU time is recorded at each corner. A whole run with the 0.1 ns
-       step needs more than 100 minutes a corner, so the rows of the whole
-       modulator stay on the pending list (design notes, section 4.3).
+     - The steps bench is never a fault's target, and its CPU time is
+       recorded at each corner. With the 0.1 ns step that the kit cells
+       need, a whole run takes 64 to 73 CPU minutes a corner, so the
+       bench's limit is 90 minutes (design notes, section 4.4).
      - steps bench in CI, CPU time in the README results.
    * - 7
      - A 7 MHz typical target puts fast_hot at 11 to 12 MHz, where a 45%

@@ -34,8 +34,9 @@ RISES = 3
 # ----------------------------------------------------------------------------
 # The step is held at 0.1 ns and the supply is on from the operating point.
 # With longer steps, or with a supply ramp, the kit cells' switching edges
-# end the run in "timestep too small".
-OPTIONS = ".option method=gear klu"
+# end the run in "timestep too small". The looser tolerances save about a
+# tenth of the Newton iterations.
+OPTIONS = ".option method=gear klu reltol=2e-3 vntol=1e-5 abstol=1e-11"
 TRAN_STEP = 0.2e-9
 MAX_STEP = 0.1e-9
 

@@ -36,8 +36,9 @@ extracted layout yet, because neither exists.
 | Restored duty cycle (%) | 50.1 to 50.4 | 50.1 to 50.4 | 50.2 to 50.4 | | tune |
 | Start-up time (us) | 1.14 | 1.92 | 1.02 | at most 10 | startup |
 | Mode ratio | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 | startup |
-| Count span, whole modulator | not measured | not measured | not measured | at least 3.0 (tt), 2.0 | steps |
-| Power at 1.0 V input (uW) | not measured | | | at most 360 | steps |
+| Mean count at 1.0 / 0.8 / 0.6 V | 5.33 / 3.72 / 2.09 | 4.44 / 2.89 / 1.32 | 6.39 / 4.70 / 2.95 | | steps |
+| Count span, whole modulator | 3.24 | 3.12 | 3.44 | at least 3.0 (tt), 2.0 | steps |
+| Power at 1.0 V input (uW) | 210 | 159 | 278 | at most 360 (tt) | steps |
 
 The tune and startup figures come from `signoff sim signoff/ermo.toml BENCH
 --corner CORNER --samples 0` on the schematic, one run a corner. With its 10
@@ -45,23 +46,23 @@ mismatch samples at tt, the tune bench gave 0.15 to 0.16% and 6.02 to
 6.06 MHz in nine samples, while sample 1 locked into a wrong ring mode (design
 notes, section 2.7).
 
-The steps bench runs the whole modulator on a fixed schedule with the supply
-on from the start and a 0.1 ns maximum step (design notes, section 4.3). It
-no longer aborts, but a whole run does not finish inside its time limit, so
-the whole modulator has no figure yet. The table below gives the runs of the
-steps deck made so far, each through `signoff sim` on the schematic, three
-corners side by side on eight cores, each run keeping one core busy.
+The steps figures come from `signoff sim signoff/ermo.toml steps --corner
+CORNER` on the schematic, six runs side by side on eight cores, with a copy
+of the bench that added ngspice's `rusage` report and a 150-minute limit
+(design notes, section 4.4). The bench runs the whole modulator on a fixed schedule
+with the supply on from the start, gear, KLU and a 0.1 ns maximum step
+(design notes, sections 4.3 and 4.4). Each run kept one core busy, and the
+table below gives the CPU time that ngspice used.
 
-| Corner | Shortened deck, 0.8 us | Whole deck, 15.21 us |
-|---|---|---|
-| tt | no abort, 6.3 minutes | no abort, not finished after 100 minutes |
-| slow_cold | no abort, 6.3 minutes | no abort, not finished after 100 minutes |
-| fast_hot | no abort, 6.3 minutes | no abort, not finished after 100 minutes |
+| Corner | CPU minutes | Newton iterations | Every phase started by |
+|---|---|---|---|
+| tt | 69.1 | 482,158 | 0.570 us |
+| slow_cold | 64.3 | 447,231 | 0.568 us |
+| fast_hot | 72.8 | 519,300 | 0.355 us |
 
-In the sign-off run the bench keeps its 60-minute limit, so that CI ends
-within its time budget, and its three runs time out there. The whole
-`.ci/run` of commit d20769a took 75 minutes (4,516 s) on eight cores, of
-which the sign-off run took 4,508 s, with verdict SIGNOFF OPEN.
+The bench's time limit is 90 minutes a corner. The three steps runs start
+only after the tune and startup runs of the sign-off run, about 14 minutes
+in.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
