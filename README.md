@@ -60,9 +60,12 @@ table below gives the CPU time that ngspice used.
 | slow_cold | 64.3 | 447,231 | 0.568 us |
 | fast_hot | 72.8 | 519,300 | 0.355 us |
 
-The bench's time limit is 90 minutes a corner. The three steps runs start
-only after the tune and startup runs of the sign-off run, about 14 minutes
-in.
+The bench's time limit is 90 minutes a corner. In the sign-off run the
+three steps runs start after the tune and startup runs have been handed
+out, about 7 minutes in. The whole `.ci/run` of commit a126f54, on a clean
+clone with eight cores, took 80 minutes (4,787 s) and ended with verdict
+SIGNOFF OPEN. Its steps runs used 67.5, 63.5 and 72.7 CPU minutes at tt,
+slow_cold and fast_hot, and gave the same span and power as the table above.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
