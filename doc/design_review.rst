@@ -81,7 +81,7 @@ stands in the pending list until it exists.
      - Breaks the sign-off run at fast_hot
      - The steps bench is never a fault's target, and its CPU time is
        recorded at each corner. With the 0.1 ns step that the kit cells
-       need, a whole run takes 64 to 73 CPU minutes a corner, so the
+       need, a whole run takes 63 to 73 CPU minutes a corner, so the
        bench's limit is 90 minutes (design notes, section 4.4).
      - steps bench in CI, CPU time in the README results.
    * - 7
