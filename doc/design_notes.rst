@@ -302,12 +302,12 @@ only after the tune runs.
 A profile of a 0.1 us copy of the steps deck at tt (``perf record`` on
 ngspice, run alone) puts 59% of the samples in the PSP model's compiled code
 (its evaluation, Jacobian and right-hand side) and a further 12% in the
-power, logarithm and exponential functions of the C library. Much of the
-rest is the reading of the netlist, which weighs heavily
-in so short a run. In ngspice's own accounting of a 0.3 us copy, the matrix
-load took 92% of the transient analysis and the factor and solve 4%. One
-Newton iteration of the whole modulator costs about 10 ms on one core, so
-the run time follows the number of Newton iterations.
+power, logarithm and exponential functions of the C library. Part of the
+rest is the reading of the netlist, which weighs heavily in so short a run.
+In ngspice's own accounting of a 0.3 us copy, the matrix load took 92% of
+the transient analysis and the factor and solve 4%. One Newton iteration of
+the whole modulator costs about 10 ms on one core, so the run time follows
+the number of Newton iterations.
 
 That number changes little with the maximum step. A longer step gives fewer
 time points but more iterations at each. The table below gives
@@ -316,30 +316,29 @@ one core with four to seven runs side by side, with ngspice's transient
 analysis time. The iteration counts are comparable between runs, and the
 seconds only roughly.
 
-======================================= ========== ========= =======
-Settings (all with KLU)                 Iterations Points    Seconds
-======================================= ========== ========= =======
-gear, 0.1 ns                            60,736     16,343    572
-gear, 0.1 ns, vntol 1e-5, abstol 1e-11  59,374     16,330    568
-trap, 0.1 ns                            55,045     15,568    512
-gear, 0.1 ns, reltol 2e-3               55,992     15,740    593
-gear, 0.1 ns, reltol 2e-3, vntol 1e-5,  53,809     15,739    499
-abstol 1e-11
-gear, 0.11 ns                           55,675     14,928    584
-gear, 0.125 ns                          52,540     13,420    557
-gear, 0.14 ns                           51,008     12,277    541
-======================================= ========== ========= =======
+=================================================== ========== ========= =======
+Settings (all with KLU)                             Iterations Points    Seconds
+=================================================== ========== ========= =======
+gear, 0.1 ns                                        60,736     16,343    572
+gear, 0.1 ns, vntol 1e-5, abstol 1e-11              59,374     16,330    568
+trap, 0.1 ns                                        55,045     15,568    512
+gear, 0.1 ns, reltol 2e-3                           55,992     15,740    593
+gear, 0.1 ns, reltol 2e-3, vntol 1e-5, abstol 1e-11 53,809     15,739    499
+gear, 0.11 ns                                       55,675     14,928    584
+gear, 0.125 ns                                      52,540     13,420    557
+gear, 0.14 ns                                       51,008     12,277    541
+=================================================== ========== ========= =======
 
 None of these runs aborted, but a step over 0.1 ns saves at most a sixth of
 the iterations, and 0.15 ns stopped at fast_hot after 0.53 us in the runs
 of the tool notes (section on the whole-modulator transient). Only the
 0.1 ns step has gone through whole runs at every corner. The bench keeps it
 and gear, and takes reltol 2e-3, vntol 1e-5 and abstol 1e-11, which cut
-the iterations by about a tenth. Whole 15.21 us runs with these tolerances, six side by
-side on eight cores, each on one core, gave the figures below. They ran
-through ``signoff sim`` steps on a copy of the bench that added ngspice's
-``rusage`` report and a 150-minute limit. The trap runs used the same
-tolerances.
+the iterations by about a tenth. Whole 15.21 us runs with these tolerances,
+six side by side on eight cores, each on one core, gave the figures below.
+They ran through ``signoff sim`` steps on a copy of the bench that added
+ngspice's ``rusage`` report and a 150-minute limit. The trap runs used the
+same tolerances.
 
 =============== ========== ============ ======== ===================== ====== =====
 Run             Iterations CPU minutes  Start us Counts 1.0/0.8/0.6 V  Span   uW

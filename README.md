@@ -48,11 +48,11 @@ notes, section 2.7).
 
 The steps figures come from `signoff sim signoff/ermo.toml steps --corner
 CORNER` on the schematic, six runs side by side on eight cores, with a copy
-of the bench that added ngspice's `rusage` report and a 150-minute limit
-(design notes, section 4.4). The bench runs the whole modulator on a fixed schedule
-with the supply on from the start, gear, KLU and a 0.1 ns maximum step
-(design notes, sections 4.3 and 4.4). Each run kept one core busy, and the
-table below gives the CPU time that ngspice used.
+of the bench that added ngspice's `rusage` report and a 150-minute limit.
+The bench runs the whole modulator on a fixed schedule with the supply on
+from the start, gear, KLU and a 0.1 ns maximum step (design notes, sections
+4.3 and 4.4). Each run kept one core busy, and the table below gives the CPU
+time that ngspice used.
 
 | Corner | CPU minutes | Newton iterations | Every phase started by |
 |---|---|---|---|
