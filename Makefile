@@ -4,8 +4,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG  = signoff/ermo.toml
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test sim tune startup steps signoff crossings clean
+.PHONY: setup test sim tune startup steps signoff crossings layout plot clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -16,19 +18,30 @@ test:
 # main job: the whole modulator at one corner
 sim: steps
 
-tune startup steps:
+tune startup steps: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
+# drawn core, from the kit's device generators
+layout: build/layout/ermo_vco.gds
+
+build/layout/ermo_vco.gds: layout/ermo_vco.tcl layout/finish.py
+	mkdir -p build/layout
+	rm -f build/layout/magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ermo_vco.tcl </dev/null >build/layout/magic.log 2>&1
+	$(KLAYOUT_PYTHON) layout/finish.py build/layout/magic.gds $@
+
+# layout plot for the documents, committed
+plot: build/layout/ermo_vco.gds
+	$(KLAYOUT_PYTHON) layout/finish.py --plot $< doc/ermo_vco_layout.png
+
 # crossings of the specification's ranges, run outside CI
-crossings:
-	for corner in ss_hot ff_cold ff_hot_low ss_passives_fast ff_passives_slow; do \
-	  for bench in tune startup; do \
-	    signoff sim crossings/crossings.toml $$bench --corner $$corner || exit 1; \
-	  done; \
-	done
+crossings: layout
+	signoff sim crossings/crossings.toml tune startup restorer --samples 0 -j 4 \
+	  --corner ss_hot,ff_cold,ff_hot_low,ss_passives_fast,ff_passives_slow \
+	  --out build/crossings
 
 clean:
 	rm -rf build

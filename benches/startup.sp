@@ -42,6 +42,19 @@ XMloadp9 db9 ph9 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
 XMloadn10 db10 ph10 0   0   sg13_lv_nmos w=0.42u l=0.13u ng=1
 XMloadp10 db10 ph10 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
 
+* phase wires to the readout
+XCph0 ph0 0 cparasitic c=5f
+XCph1 ph1 0 cparasitic c=5f
+XCph2 ph2 0 cparasitic c=5f
+XCph3 ph3 0 cparasitic c=5f
+XCph4 ph4 0 cparasitic c=5f
+XCph5 ph5 0 cparasitic c=5f
+XCph6 ph6 0 cparasitic c=5f
+XCph7 ph7 0 cparasitic c=5f
+XCph8 ph8 0 cparasitic c=5f
+XCph9 ph9 0 cparasitic c=5f
+XCph10 ph10 0 cparasitic c=5f
+
 .tran 0.1n 10u 0 0.5n
 
 .control

@@ -55,6 +55,99 @@ first stage runs on about 2 uA. With the 5 to 20 ns edges expected from the
 ring the worst delay is 8.8 ns. The tune bench holds the delay measured on
 the real ring as a row.
 
+1.6 Delay with the core's wiring
+--------------------------------
+
+On the extracted core the tune bench gave a restorer delay of 9.55 ns at tt
+and 12.65 ns at slow_cold, against 6.46 and 8.53 ns on the schematic. The
+wiring adds 1 to 5 fF to each inner node, the largest being 4.6 fF from y to
+vss. Most of the delay was spent in the input stage. With the cross-coupled
+devices at twice the diodes, the off node rests at 0 V and has to climb past
+the NMOS threshold on about 1.1 uA, so x and y crossed 8.3 to 8.8 ns after
+the inputs at slow_cold. The mirror NMOS of 1.5/0.5 um also loaded each node
+with a large gate.
+
+The attempts were run on a copy of ``benches/restorer.sp``, which drives one
+restorer through 5 kOhm per side with ramps of 0.3 V at 0.495 V common mode
+and 11 MHz. The copy used 30 ns ramps, started each measure at its own input
+edge and added 5, 8, 4 and 8 fF from x, y, a and b to vss for the wiring. The
+table below gives its schematic delays in ns at slow_cold from the input
+crossing to the output edge, and the tune bench's restorer_delay (schematic,
+slow_cold) where it was run.
+
+=== ============================================ ======== ======== ===========
+No. Change from the first cut                    Rise     Fall     Tune
+=== ============================================ ======== ======== ===========
+1   None                                         11.97    13.05    8.53
+2   Cross-coupled devices equal to the diodes    9.85     10.86
+3   Level-shifter PMOS 0.3/0.9 um                14.12    14.31
+4   No cross-coupled devices, diodes             2.94     9.11
+    0.15/0.13 um, mirrors ten times the diode
+5   As 4, level-shifter PMOS 0.15/0.45 um        5.45     7.70
+6   As 4 at L = 0.25 um, Pa 0.15/0.45 um,        5.04     6.06     658
+    Pb 0.2/0.45 um, inverter NMOS 0.6 um
+7   As 6 with Pa 0.2/0.45 um and a 0.15/4 um     10.15    9.96
+    cross-coupled pair
+8   As 6 with mirrors at L = 0.5 um and Pa, Pb   5.15     7.68     660
+    0.3/0.45 um fed from a current source that
+    follows the tail current
+9   Chosen sizes (below)                         9.47     9.34     4.89
+=== ============================================ ======== ======== ===========
+
+Attempts 4 to 6 leave the first stage linear, so the level shifter alone
+decides. They are fast on the testbench, but the shifter then switches when
+ten times one pair current exceeds a fixed PMOS current, and that point moves
+with the tail current. In the ring the phases cross near the bottom rail, at
+0.05 V common mode at 0.6 V input and 0.19 V at 1.0 V, where the tail carries
+more current than at 0.495 V. With attempt 6 the tune bench put the rising
+output edge 3.1 ns ahead of the ring crossing at 0.6 V input and the falling
+edge 11.7 ns after it. The measure then takes the next edge, one period
+later, so restorer_delay read 658 ns. Attempt 8 did not cure this (660 ns),
+and a still weaker Pa (0.15/1.5 um) moved the falling edge 2.8 ns ahead of
+the crossing on the testbench at fast_hot with 60 ns ramps. Any cross-coupled
+device, even the 0.15/4 um pair of attempt 7, pulls the off node to 0 V again
+and gives back the delay of the first cut.
+
+The chosen restorer therefore keeps the ratio decision of the input stage,
+which does not move with the tail current, and cuts the charge that the stage
+has to move. The changes are:
+
+- diodes of 0.15/0.25 um and cross-coupled devices of 0.2/0.25 um, a third
+  wider than the diodes instead of twice, so the off node is released sooner,
+- mirror NMOS of 1.5/0.25 um, ten times the diode with half the gate area of
+  the first cut,
+- level-shifter PMOS of 0.15/0.45 um,
+- an output inverter with its NMOS four times its PMOS, so that the slow rise
+  of b trips it early.
+
+The tail and the input pair are unchanged, so the headroom of section 1.3 and
+the ring's node load stand. The table below gives the chosen restorer's
+figures. Tune figures come from ``signoff sim`` tune on the schematic without
+mismatch samples, and testbench figures include the wiring capacitors and
+30 ns ramps.
+
+=============================================== ======== ========= ========
+Figure                                          tt       slow_cold fast_hot
+=============================================== ======== ========= ========
+Tune restorer_delay (ns)                        3.79     4.89      3.08
+Tune duty cycle (%)                             50.1     50.1      50.1
+                                                to 50.2  to 50.2   to 50.2
+Testbench delay at 0.495 V common mode (ns)     6.93     9.47      5.86
+Testbench delay at 0.1 V common mode (ns)       5.60     6.48
+Testbench duty at 0.495 V common mode (%)       50.2     49.9      50.3
+=============================================== ======== ========= ========
+
+At slow_cold the testbench gives 6.69 ns with 10 ns ramps and 12.27 ns with
+60 ns ramps, and 9.61 ns at 0.5 V common mode. The first cut gives 10.19 ns
+at 0.1 V common mode. Ten mismatch samples of the testbench at slow_cold
+(0.495 V common mode) spread the delay from 7.72 to 13.50 ns and the duty
+cycle from 45.7 to 55.0%, against 10.69 to 14.35 ns and 48.4 to 53.7% for the
+first cut, because the smaller mirror devices match less well. The eleven
+restorers draw 66.0 uW at tt with 1.0 V input, against 65.6 uW for the first
+cut. This comes from a scratch deck that averages the supply current of
+ermo_vco from 1.5 to 3 us, run on the schematic through ``signoff sim``. The
+restorer's layout must be redrawn before an extracted delay can be given.
+
 2. Feed and ring
 ================
 
@@ -126,35 +219,186 @@ Attempt 3 drops the typical span to 2.73 counts, below the specification's
 3.0 counts for function_typical, and at 2.5 kOhm it reaches 0.41% at
 fast_hot with only 2.54 counts there. Raising the feed to 2.5 kOhm with
 PMOS 2.5 times NMOS gave 0.54% at fast_hot and 3.0 counts at tt. The design
-takes attempt 2, and fast_hot stays on the pending list with its best
-figure. A straighter fast_hot curve needs a ring voltage that rises less
-with current, which the NMOS body effect works against, because rail_bot
-sits at I times R (about 0.2 V at 1.0 V input).
+took attempt 2, with fast_hot on the pending list at its best figure. The
+NMOS body effect was taken to be the cause, because rail_bot sits at I times
+R (about 0.2 V at 1.0 V input). Section 2.5 shows otherwise and gives the
+cell that replaced attempt 2.
 
-2.5 Chosen sizes
+2.5 Three-wave mode and skip inputs
+-----------------------------------
+
+Both wrong modes seen with mismatch are the three-wave mode. Startup sample
+10 of 10 at tt gave a mode ratio of 0.341 (schematic, ``signoff sim``
+startup at tt with 10 samples), which is three waves in the ring. Seeded
+with three waves and the two loops in antiphase, the ring of attempt 2 in
+section 2.4 keeps them and runs 1.71 times the fundamental frequency at
+0.6 V, 1.64 times at 0.675 V and 1.46 times at 1.0 V (schematic,
+``benches/ring_modes.py`` seed at tt). The 1.64 matches the tune sample of
+section 2.8 that ran 1.6 times too fast at 0.675 V. Five seeded waves also
+persist. Seeded with both loops in phase, the ring falls back to the
+fundamental, as did the cells of attempts 4 and 30 seeded with one loop
+turned one to three places against the other. The antiphase lock held in
+every seeded run of a cell with a latch.
+
+A stronger latch does not remove the mode. With the latch at half the main
+widths, three and five seeded waves both persist. A latch stage switches
+fully however soon the next edge follows, so short pulses do not shrink and
+the waves travel on their own. A latch of 0.10 lets three waves die at
+L = 1 um, slowly, but bends the curve by 1.0 to 1.7%, and at L = 0.7 um three
+waves survive it.
+
+Each stage now has a third inverter pair, the skip inverters, driven from
+the stage two places back. The skip input leads the main input by 16 degrees
+in the fundamental mode, 49 degrees with three waves and 82 degrees with
+five, so it adds drive to the fundamental mode and little to the others.
+Because a stage's skip input comes from the other loop, the skip inverters
+also tie the loops together without adding hysteresis. A skip of a quarter
+of the main widths kills three and five seeded waves at tt even without a
+latch, but then nothing holds the loops in antiphase, and an in-phase seed
+persists. The latch therefore stays.
+
+The skip inverters bow the curve concave, most at fast_hot. The PMOS half
+causes it (1.15% at fast_hot with a PMOS-only skip), while an NMOS-only skip
+bends tt convex by 1.45%. A shorter channel at the same gate area
+straightens fast_hot (0.21% at L = 0.7 um against 0.60% at 1 um), and the
+skip is drawn with more NMOS than PMOS width. Moving Rbot to the top side,
+which takes the body effect off the NMOS, made fast_hot worse (0.67%).
+
+The table below gives every attempt, as nonlinearity from
+``benches/ring_modes.py`` sweep at each corner and the fate of a seeded
+three-wave state (schematic). "Dies" means the ring ended in the
+fundamental mode. "No value" means fewer than two edges in a window at
+0.6 V, where the ring ran below about 1 MHz or had not yet started. Shares are of
+the main widths, both NMOS and PMOS unless stated. Attempts 1 to 23 keep
+L = 1 um, 28 um NMOS, PMOS 2.5 times NMOS and 1.8 kOhm per side, and
+attempts 24 onwards use L = 0.7 um and 40 um NMOS unless stated. Attempt 1
+repeats the figures of section 2.4, and the sweep of this bench also reads
+0.60% at fast_hot for it. A dash is a run that was not made.
+
+=== ===================================== ======== ========= ======== ========== ====================================
+No. Change                                tt (%)   slow_cold fast_hot f at 1.0 V Three waves seeded
+                                                   (%)       (%)      tt (MHz)
+=== ===================================== ======== ========= ======== ========== ====================================
+1   Section 2.4 attempt 2                 0.20     0.14      0.60     6.04       persist (tt at 0.6, 0.675 and 1.0 V)
+2   Latch 0.50                            --       --        --       --         persist, five waves too
+3   Latch 0.15                            --       --        --       --         persist
+4   Latch 0.10                            1.38     --        1.24     6.89       die slowly
+5   Latch 0.10, PMOS 3 times NMOS         1.74     --        0.97     6.19       --
+6   Skip 0.25, latch 0.25                 1.14     0.91      1.79     7.26       die, five waves too
+7   Skip 0.25, no latch                   --       --        --       --         die, an in-phase seed persists
+8   Skip 0.15, latch 0.25                 --       --        --       --         die
+9   Skip 0.15, latch 0.15                 --       --        1.64     --         die
+10  Skip 0.25, latch 0.10                 --       --        --       --         die
+11  Skip 0.10, latch 0.20                 --       --        1.26     --         die
+12  Skip 0.10, latch 0.25                 --       --        1.15     --         die
+13  Skip 0.05, latch 0.25                 --       --        0.88     --         persist
+14  Skip 0.05, latch 0.15                 0.57     --        1.10     6.79       die
+15  As 14, PMOS 3 times NMOS              0.34     --        0.94     6.18       --
+16  As 12, PMOS 3 times NMOS              --       --        1.18     --         --
+17  Skip 0.15, latch 0.25, PMOS 3 times   --       --        1.51     --         --
+18  Skip 0.25, latch 0.25, PMOS 3 times   --       --        1.67     --         --
+19  As 11, PMOS 3 times NMOS              --       --        1.22     --         --
+20  3.6 kOhm Rtop, no Rbot                --       --        0.67     --         --
+21  2.7 kOhm Rtop, 0.9 kOhm Rbot          --       --        0.61     --         --
+22  As 20, latch 0.10                     --       --        1.25     --         --
+23  As 20, skip 0.05, latch 0.15          --       --        1.16     --         --
+24  L = 0.5 um, 56 um NMOS                no value no value  0.21     5.01       die
+25  As 24, skip 0.05, latch 0.15          0.44     --        0.74     6.87       die
+26  Latch 0.25                            0.16     no value  0.21     5.78       persist
+27  Latch 0.15                            0.44     0.40      0.39     6.68       persist
+28  Skip 0.05, latch 0.15                 0.32     0.44      0.60     7.14       die (tt, slow_cold)
+29  Skip 0.05, latch 0.10                 0.19     0.11      0.66     7.45       die (tt, fast_hot at 1.0 V)
+30  Skip 0.03, latch 0.15                 0.17     0.53      0.33     6.94       persist at slow_cold
+31  As 29, PMOS 3 times NMOS              0.13     --        0.67     6.87       --
+32  Skip 0.04, latch 0.15                 0.25     0.51      0.53     7.04       --
+33  Latch 0.10                            1.62     no value  0.92     6.85       persist (tt, slow_cold)
+34  Latch 0.12                            --       --        --       --         persist (tt, slow_cold)
+35  Skip 0.02, latch 0.12                 0.64     0.11      0.19     6.97       persist at slow_cold
+36  As 29, 2.2 kOhm per side              --       --        0.64     --         --
+37  As 29, 2.6 kOhm per side              --       --        0.58     --         --
+38  As 28, 2.6 kOhm per side              --       --        0.80     --         --
+39  As 30, 2.6 kOhm per side              --       --        0.57     --         --
+40  As 29, PMOS twice NMOS                --       --        0.58     --         --
+41  As 29, L = 0.6 um, 46.7 um NMOS       --       --        0.60     --         --
+42  As 29, L = 0.8 um, 35 um NMOS         --       --        0.70     --         --
+43  Skip 0.05, latch 0.12                 --       --        0.63     --         --
+44  Skip 0.10 at L = 1.4 um, latch 0.10   --       --        0.49     --         --
+45  Skip NMOS 4 um only, latch 0.10       1.45     1.04      0.69     6.74       die at tt, persist at slow_cold
+46  Skip PMOS 10 um only, latch 0.10      --       --        1.15     --         die
+47  Skip 0.025 at L = 0.35 um, latch 0.10 --       --        0.60     --         --
+48  As 40, 2.6 kOhm per side              --       --        0.49     --         --
+49  Skip 0.03, latch 0.10                 0.71     0.21      0.26     7.19       die (slow_cold)
+50  Skip 3 um N, 2.5 um P, latch 0.10     0.66     0.28      0.27     7.14       die (slow_cold)
+51  Skip 3 um N, 2.5 um P, latch 0.13     0.26     0.22      0.22     6.99       die (tt, slow_cold)
+52  Skip 3 um N, 2.5 um P, latch 0.12     0.40     0.11      0.22     7.03       die (tt, slow_cold)
+=== ===================================== ======== ========= ======== ========== ====================================
+
+The seeded runs were made at 0.6 V and at tt unless the table names a
+corner, and every slow_cold seed was run at 0.6 and 1.0 V. The design takes
+attempt 51. Attempt 50 has a convex curve at tt, and
+every attempt with less skip keeps three waves at slow_cold.
+
+2.6 Chosen sizes
 ----------------
 
-The table below gives the sweep's figures for the chosen sizes: main NMOS
-28 um and PMOS 70 um at L = 1 um, latch a quarter of those, and four 3.2 um
-segments per resistor (about 1.8 kOhm per side).
+The design takes main NMOS of 40 um and PMOS of 100 um, a latch of 0.13 of
+those, and skip inverters of 3 um NMOS and 2.5 um PMOS, every device at
+L = 0.7 um and one finger. The feed keeps four 3.2 um segments per resistor
+(about 1.8 kOhm per side). The table below gives the sweep's figures
+(schematic, ``benches/ring_modes.py`` sweep) and the tune bench's
+(schematic, ``signoff sim`` tune at each corner, no mismatch).
 
-=================== ======== ========= ========
-Figure              tt       slow_cold fast_hot
-=================== ======== ========= ========
-f at 1.0 V (MHz)    6.04     5.01      7.25
-f at 0.6 V (MHz)    2.36     1.49      3.34
-Span (counts)       3.24     3.10      3.44
-Nonlinearity (%)    0.20     0.14      0.60
-Current at 1.0 V    107 uA   87 uA     133 uA
-Ring voltage 1.0 V  0.60 V   0.65 V    0.55 V
-=================== ======== ========= ========
+======================== ======== ========= ========
+Figure                   tt       slow_cold fast_hot
+======================== ======== ========= ========
+f at 1.0 V, sweep (MHz)  6.99     5.45      8.94
+f at 0.6 V, sweep (MHz)  2.79     1.65      4.06
+Span, sweep (counts)     3.70     3.34      4.29
+Nonlinearity, sweep (%)  0.26     0.22      0.22
+Current at 1.0 V         117 uA   96 uA     146 uA
+Ring voltage at 1.0 V    0.57 V   0.62 V    0.51 V
+f at 1.0 V, tune (MHz)   7.05     5.52      8.98
+Nonlinearity, tune (%)   0.14     0.49      0.24
+Shortest half-period     70 ns    90 ns     55 ns
+Restorer delay           6.5 ns   8.6 ns    5.5 ns
+======================== ======== ========= ========
 
-The ring voltage at 1.0 V input is 0.60 V at tt, above the plan's 0.35 to
-0.55 V, because the NMOS thresholds at L = 1 um carry the body effect of
-rail_bot. The restorers were checked at 0.5 V common mode, and the tune
-bench holds their delay as a row at every corner.
+The tune bench, with whole restorers and its own windows, reads the curve
+about 0.25% more concave than the sweep at tt and slow_cold. Slow_cold
+therefore meets the specification's 0.5% with little room, and attempt 52
+(0.11% there in the sweep) is the next step if extraction moves it. The ring
+current at 1.0 V input is about 10% above that of section 2.4, which adds
+about 10 uW at tt and 13 uW at fast_hot. The steps bench was not run on the
+new cell.
 
-2.6 Fingered devices make another ring
+The table below gives the mismatch runs of the chosen cell (schematic,
+``signoff sim`` at tt with the default seed).
+
+================================== ===================== ==================
+Run                                Figure                Result
+================================== ===================== ==================
+tune, 10 samples                   nonlinearity          0.148 to 0.167%
+tune, 10 samples                   f at 1.0 V            7.00 to 7.04 MHz
+tune, 10 samples                   shortest half-period  69.8 to 70.4 ns
+tune, 10 samples                   restorer delay        6.25 to 7.39 ns
+startup, 50 samples                mode ratio            0.9977 to 1.0037
+startup, 50 samples                start time            1.10 to 1.41 us
+================================== ===================== ==================
+
+Every tune sample gave a value, and all of the 50 startup samples
+started in the fundamental mode. Without mismatch, startup gave mode ratios
+of 1.000 at tt, slow_cold and fast_hot, with start times of 1.04, 1.75 and
+0.90 us. A second 50-sample startup run at slow_cold (schematic, ``signoff
+sim`` startup with ``--samples 50``, default seed) also started every sample
+in the fundamental mode, with mode ratios of 0.9970 to 1.0047 and start times
+of 1.72 to 2.10 us. It was made before the restorer change of section 1.6,
+which keeps the input pair that loads the ring. Samples 1 to 10 of the tt startup run are the
+startup_mode_mismatch row's. Samples 8 to 10 of the tune run come from the
+decks that ``signoff sim`` wrote, run again in ngspice with the same
+post-processing, because the sign-off run was stopped before it went on to
+samples at the other corners.
+
+2.7 Fingered devices make another ring
 --------------------------------------
 
 The sweep drew every device as one finger. The first cells split the main
@@ -166,7 +410,7 @@ cause. The kit's model gives a 28 um single finger 65 uA, and four 7 um
 fingers or ng = 4 only 38 uA. The cells therefore keep single fingers, as
 swept, and the layout must draw each device as one finger.
 
-2.7 One mismatch sample in a wrong mode
+2.8 One mismatch sample in a wrong mode
 ---------------------------------------
 
 Each diagonal of the ring (p0, n1, p2 and so on, and its complement) is an
@@ -177,10 +421,8 @@ phase edges and a period about 1.6 times shorter (201 ns at 0.675 V against
 327 ns nominal). Its tune post stops at the 1% check on phase periods, so
 tuning_nonlinearity_mismatch and ring_frequency_mismatch have no value for
 that sample. The other nine samples read 0.15 to 0.16% and 6.02 to
-6.06 MHz (schematic, ``signoff sim`` tune at tt with its 10 samples). The
-cause is the weak latch that the tuning curve asked for, and the rows stay
-on the pending list. A fix must hold the antiphase lock with a stronger
-latch or a start-up aid without giving back the nonlinearity of section 2.3.
+6.06 MHz (schematic, ``signoff sim`` tune at tt with its 10 samples). The mode
+is three waves in the ring, and section 2.5 gives its cause and the fix.
 
 3. Start-up and planted faults
 ==============================
@@ -197,13 +439,57 @@ order (schematic, ``signoff sim`` startup at tt, run once outside CI).
 ----------------------------------
 
 The planted fault ``tests/faults/aux_buffer.patch`` swaps the devices of one
-auxiliary inverter in stage 5, so that it follows its input. At tt the ring
-still starts at 1.16 us in the fundamental mode (mode ratio 1.026), within
-the startup_mode row (schematic, ``signoff sim`` startup at tt on a patched
-copy). The tuning_nonlinearity row already misses at fast_hot without the
-fault, so no row of the specification goes from pass to fail. The fault is
-therefore not entered in the sign-off configuration, and it stays on the
-pending list.
+auxiliary inverter in stage 5, so that it follows its input. The table below
+gives the startup figures with and without it (schematic, ``signoff sim``
+startup with ``--samples 0`` at each corner, on the sources and on a patched
+copy).
+
+========= ============== ============= ============== =============
+Corner    Start (us)     Mode ratio    Start (us)     Mode ratio
+          without fault  without fault with fault     with fault
+========= ============== ============= ============== =============
+tt        1.144          1.000         1.164          1.026
+slow_cold 1.922          1.000         3.485          1.220
+fast_hot  1.020          1.000         1.188          0.995
+========= ============== ============= ============== =============
+
+With the first ring cell only slow_cold left the startup_mode row's range,
+by 0.12. The patch was then written again for the ring cell of section 2.6,
+whose buffered stage keeps its own copy of the cell's sizes. With the skip
+inverters the ring shrugs the fault off: startup read 1.0004, 0.988 and
+1.0048 at tt, slow_cold and fast_hot, with starts at 1.13, 2.25 and 0.97 us
+(schematic, ``signoff sim`` startup with ``--samples 0 --schematic`` on a
+patched copy). The patch changes the schematic alone, so on the drawn core
+it would also need its layout twin (section 5.4). No row catches it, so it
+is not entered in the sign-off configuration and stays on the pending list
+as a listed miss.
+
+3.3 Inverted restorer
+---------------------
+
+The planted fault ``tests/faults/inverted_restorer.patch`` drives the
+restorer's output inverter from a instead of b, so every restored phase is
+the inverse of its ring phase. The ring and the tuning curve do not change,
+and the readout detects edges of either sense, so the counts would not show
+it. The restorer_delay row does, because each ring crossing is answered by
+the opposite edge about half a period later. The table below gives the
+tune figures of the first ring cell and the first restorer (schematic, one
+run a corner).
+
+========================= ======== ========= ========
+Figure                    tt       slow_cold fast_hot
+========================= ======== ========= ========
+Delay, no fault (ns)      6.46     8.53      5.46
+Delay, fault (ns)         217.5    344.1     154.8
+f at 1.0 V, fault (MHz)   6.07     5.04      7.26
+========================= ======== ========= ========
+
+The delay with the fault is longest at 0.6 V input, where the half-period
+is longest, and exceeds the row's 10 ns at every corner by more than
+fifteen times. The faulty figures come from ``signoff sim`` tune with
+``--samples 0`` on a patched copy. The patch now changes the layout script
+too (section 5.4), and with the re-sized restorer the extracted tune at tt
+read 194.3 ns.
 
 4. Whole-modulator transient
 ============================
@@ -356,3 +642,102 @@ tolerances in the tool notes. Every phase had risen three times by 0.57 us,
 well inside the bench's 2 us. The bench's limit is raised to 90 minutes, a
 quarter above the slowest run, so that the sign-off run still ends inside
 the CI time budget.
+
+5. Drawn core
+=============
+
+5.1 Tune windows too short for the extracted ring
+-------------------------------------------------
+
+The first extracted tune run at slow_cold gave no value. Each window is
+2.4 periods of a ring 20% slower than slow_cold, so it is sure to hold two
+edges of each sense of each phase, but the period fit asked for three. The
+schematic ring had run at 1.24 times that floor, just over three periods a
+window, and the extracted ring at 1.21 to 1.23 times it. The fit now takes
+two edges, which gives one period, and the tune post read the same record
+as 0.143% with a restorer delay of 12.65 ns (extracted, first ring cell and
+first restorer, ``signoff sim signoff/ermo_vco.toml`` tune at slow_cold).
+The window length, and so the CPU time of tune, stays as it was.
+
+5.2 Restorer delay after extraction
+-----------------------------------
+
+The same extracted run read a restorer delay of 9.55 ns at tt and 12.65 ns
+at slow_cold, against the specification's 10 ns. The wiring on the
+restorer's inner nodes is only a few femtofarads, but those nodes run on one
+to two microamperes. Section 1.6 gives the cause and the re-sized restorer,
+which reads 6.15, 7.99 and 5.11 ns at tt, slow_cold and fast_hot on the
+extracted core of section 5.3.
+
+5.3 Extracted core with the new ring cell
+-----------------------------------------
+
+The table below gives the tune and startup figures of the drawn core with
+the ring cell of section 2.6 and the restorer of section 1.6 (extracted,
+capacitance only, ``signoff sim signoff/ermo_vco.toml tune`` and ``signoff
+sim signoff/ermo.toml startup --samples 0``, one run a corner). The
+schematic figures of section 2.6 are beside them, with the restorer delay of
+section 1.6.
+
+================================= ========= ========= ========= ==========
+Figure                            tt        slow_cold fast_hot  Schematic
+                                                                tt
+================================= ========= ========= ========= ==========
+Tuning nonlinearity (%)           0.136     0.356     0.063     0.145
+f at 1.0 V (MHz)                  6.71      5.19      8.66      7.05
+f at 0.6 V (MHz)                  2.67      1.57      3.92      2.82
+Count span from the tuning curve  3.56      3.18      4.17      3.72
+Shortest half-period (ns)         73.7      95.3      57.2      70.4
+Largest restorer delay (ns)       6.15      7.99      5.11      3.79
+Start-up time (us)                1.18      1.64      1.12      1.04
+Mode ratio                        1.003     1.003     1.003     1.000
+================================= ========= ========= ========= ==========
+
+The drawn wiring slows the ring by 4 to 6% and straightens the curve at
+fast_hot, and slow_cold stays within the specification's 0.5% with 0.14%
+to spare. The extracted slow_cold figure misses the 0.35% aimed at on the
+schematic by 0.006.
+
+5.4 Planted faults on a drawn core
+----------------------------------
+
+Once ermo_vco is drawn, every bench of the sign-off configuration simulates
+its extracted netlist, so a patch on the schematic alone changes nothing that
+tune or startup see, and the layout no longer matches the patched schematic.
+The inverted-restorer patch therefore changes the schematic and the layout
+script alike, and the fault's build redraws the core. With it, the extracted
+tune at tt read a restorer delay of 194.3 ns (``signoff sim`` tune at tt on a
+patched copy), and the patched core passed DRC and LVS against the patched
+schematic.
+
+6. Crossings
+============
+
+The corners of the sign-off run do not reach every end of the
+specification's ranges together. The table below gives each block's
+shortest benches at the crossings of ``crossings/crossings.toml``, run once
+outside CI with ``make crossings`` (``signoff sim`` tune, startup and
+restorer with ``--samples 0``). Tune and startup simulate the extracted
+core, and the restorer bench the restorer's schematic, without wiring and
+with 10 ns input edges. Every row held at every crossing.
+
+========================= ========= ========= ========== ============ ============
+Figure                    ss 85 C   ff -40 C  ff 85 C    ss, bcs      ff, wcs
+                          1.08 V    1.32 V    1.08 V     passives     passives
+========================= ========= ========= ========== ============ ============
+Nonlinearity (%)          0.325     0.457     0.068      0.399        0.299
+f at 1.0 V (MHz)          5.90      7.81      8.68       6.15         7.35
+f at 0.6 V (MHz)          2.29      3.21      3.93       2.08         3.31
+Shortest half-period (ns) 83.5      63.6      56.8       80.2         67.5
+Restorer delay (ns)       8.93      4.34      6.07       8.32         4.93
+Start-up time (us)        1.31      1.24      1.12       1.37         1.22
+Mode ratio                1.003     1.003     1.003      1.003        1.003
+Restorer bench rise (ns)  4.21      2.24      3.38       4.16         2.44
+Restorer bench fall (ns)  4.56      2.34      3.57       4.46         2.55
+Restorer bench duty (%)   50.4      50.1      50.2       50.3         50.1
+========================= ========= ========= ========== ============ ============
+
+The passives crossings run at 27 C, ss with 1.08 V and ff with 1.32 V. The
+tightest figures are the nonlinearity at ff and -40 C, 0.043 inside the
+specification's 0.5%, and the restorer delay at ss and 85 C, 1.07 ns inside
+its 10 ns.

@@ -12,8 +12,10 @@ ERMO design review result
 The plan was read by reviewers who had no part in it, with only the
 specification and the plan in hand. They worked cases by hand and by small
 calculations, without circuit simulation. A second reading of the plan added
-one case on the spectrum measurement. No limit of the specification was eased
-by any fix.
+one case on the spectrum measurement. A review of the first circuit, with
+short runs of its benches on the schematic at tt, slow_cold and fast_hot,
+added findings 11 to 16 in section 3. No limit of the specification was
+eased by any fix.
 
 2. Findings
 ===========
@@ -126,3 +128,76 @@ stands in the pending list until it exists.
        frequency before signal, noise and distortion are summed.
      - A unit test with two equal tones at 11 and 22 kHz passed through the
        CIC, which must read equal. Not built yet (spectrum code).
+
+3. Review of the first circuit
+==============================
+
+The rows below use the columns of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Startup at 0.6 V with 10 mismatch samples at tt runs sample 10 with
+       three waves in the ring (mode ratio 0.34), and tune locks sample 1
+       into a mode 1.6 times too fast at 0.675 V.
+     - Breaks function and both mismatch rows
+     - Both are the three-wave mode, which a stronger latch keeps rather
+       than kills. Each cell gets a small skip inverter pair driven from two
+       stages back, which leads the fundamental and lags the harmonic
+       modes, and the latch drops to 0.13 of the main widths at L = 0.7 um.
+       Startup with 50 samples started every sample in the fundamental mode
+       at tt and at slow_cold (schematic).
+     - Project row startup_mode_mismatch (10 samples at tt) and the tune
+       mismatch rows in CI. The 50-sample runs outside CI and every sizing
+       attempt are in the design notes, sections 2.5 and 2.6.
+   * - 12
+     - Tuning nonlinearity reads 0.635% at fast_hot against 0.5%.
+     - Breaks tuning_nonlinearity
+     - The new cell was swept at all three corners. The schematic reads
+       0.145, 0.487 and 0.241% at tt, slow_cold and fast_hot, and the
+       extracted core 0.136, 0.356 and 0.063%. Slow_cold misses the 0.35%
+       aimed at on the schematic.
+     - tune at every corner and with mismatch in both sign-off
+       configurations, on the extracted core.
+   * - 13
+     - The steps bench stops with "timestep too small" at every corner.
+     - No figure for function, power or model agreement
+     - Gear, KLU, a 0.1 ns maximum step, the supply on from the start and a
+       fixed schedule whose start is checked from the record. Whole runs go
+       through at every corner in 59 to 73 CPU minutes (design notes,
+       sections 4.3 and 4.4).
+     - steps at every corner in CI, with its CPU times in the README.
+   * - 14
+     - The auxiliary-buffer fault moves startup_mode only to 1.026.
+     - Breaks the faults check
+     - A planted inverted restorer, patched in the schematic and the layout
+       script alike, is caught by restorer_delay at every corner. The
+       auxiliary-buffer patch is caught by no row with the new cell and
+       stays a listed miss on the pending list.
+     - Faults check of signoff/ermo.toml (inverted_restorer), and the unit
+       test test_fault_patch_applies. Design notes, sections 3.2, 3.3 and
+       5.4.
+   * - 15
+     - The kit's model gives fingered ring devices another current, so a
+       layout drawn with fingers is not the circuit signed off.
+     - Breaks every ring row after extraction
+     - Every device of the core is drawn as one finger of the schematic's
+       width and length.
+     - lvs in signoff/ermo_vco.toml, which holds w, l and ng, and the
+       extracted tune rows.
+   * - 16
+     - tune, startup with mismatch and three steps runs take 70 to 80
+       minutes of CI on 8 cores.
+     - CI time
+     - The steps runs are held to the 0.1 ns step that they need, tune keeps
+       its windows sized per level, and the drawn core's configuration runs
+       beside the main one while the steps runs hold three cores. The whole
+       .ci/run time is recorded in the README.
+     - The CI time in the README.

@@ -126,7 +126,7 @@ def crossings(time, signal, level, edge):
 def period(edges):
     """Least-squares period of a run of equally spaced edges."""
     edges = np.asarray(edges)
-    if len(edges) < 3:
+    if len(edges) < 2:
         raise RecordError(f"{len(edges)} edges are too few for a period")
     count = np.arange(len(edges))
     slope, _ = np.polyfit(count, edges, 1)

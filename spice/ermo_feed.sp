@@ -20,8 +20,4 @@ XRb4 b3   vss  vss rppd w=2u l=3.2u $ unit segment
 * End dummies
 XRd1 vss  vss  vss rppd w=2u l=3.2u $ same as a unit segment
 XRd2 vss  vss  vss rppd w=2u l=3.2u $ same as a unit segment
-
-* rail wires along the ring, about 200 um each
-XCtop top  vss cparasitic c=20f
-XCbot bot  vss cparasitic c=20f
 .ends ermo_feed

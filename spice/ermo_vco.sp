@@ -24,17 +24,4 @@ Xrest7  p7  n7  ph7  vdd vss ermo_restorer
 Xrest8  p8  n8  ph8  vdd vss ermo_restorer
 Xrest9  p9  n9  ph9  vdd vss ermo_restorer
 Xrest10 p10 n10 ph10 vdd vss ermo_restorer
-
-* phase wires to the readout
-XCph0  ph0  vss cparasitic c=5f
-XCph1  ph1  vss cparasitic c=5f
-XCph2  ph2  vss cparasitic c=5f
-XCph3  ph3  vss cparasitic c=5f
-XCph4  ph4  vss cparasitic c=5f
-XCph5  ph5  vss cparasitic c=5f
-XCph6  ph6  vss cparasitic c=5f
-XCph7  ph7  vss cparasitic c=5f
-XCph8  ph8  vss cparasitic c=5f
-XCph9  ph9  vss cparasitic c=5f
-XCph10 ph10 vss cparasitic c=5f
 .ends ermo_vco

@@ -100,6 +100,16 @@ def test_tune_sees_a_short_duty():
     assert figures["half_period_min_ns"] == pytest.approx(0.44e9 / curve(1.0), rel=5e-3)
 
 
+def test_tune_sees_inverted_phases(bowed):
+    # An inverted restorer answers each ring crossing with the opposite edge,
+    # so its delay reads half a period late at the slowest level.
+    curve, record = bowed
+    inverted = dict(record, **{f"v({phase})": VDD - record[f"v({phase})"] for phase in tune.PHASES})
+    figures, _ = tune.measure(inverted, VDD / 2)
+    assert figures["restorer_delay_ns"] == pytest.approx(0.5e9 / curve(tune.LEVELS[0]) + 3.0, abs=0.1)
+    assert figures["f_1v0_mhz"] == pytest.approx(curve(1.0) / 1e6, rel=1e-4)
+
+
 def test_tune_catches_wrong_input(bowed):
     _, record = bowed
     shifted = dict(record, **{"v(vin)": record["v(vin)"] + 0.05})

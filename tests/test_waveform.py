@@ -22,6 +22,13 @@ def test_crossings_of_a_sine():
     assert period(rises) == pytest.approx(0.2e-6)
 
 
+def test_period_of_two_edges():
+    # A tune window at the slowest allowed ring holds two edges of a phase
+    assert period([1.0e-6, 1.5e-6]) == pytest.approx(0.5e-6)
+    with pytest.raises(RecordError, match="too few"):
+        period([1.0e-6])
+
+
 def test_crossings_need_an_edge_name():
     with pytest.raises(ValueError):
         crossings(np.arange(3.0), np.arange(3.0), 1.0, "up")

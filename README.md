@@ -20,52 +20,51 @@ vss --Rbot--+ bot           (ermo_feed + ermo_ring + 11 ermo_restorer = ermo_vco
 
 ## 1 Results
 
-The table below gives the figures of the current design. Every figure is
-from a schematic simulation in ngspice with the kit's models, and the run
-that made it is named beside it. No figure comes from the model or from an
-extracted layout yet, because neither exists.
+The table below gives the figures of the current design from ngspice with
+the kit's models. Each corner has a schematic column (sch) and a column for
+the drawn core, extracted with capacitance only (ext), and the bench that
+made each figure is named beside it. No figure comes from the model, which
+is not built yet.
 
-| Figure | tt | slow_cold | fast_hot | Limit | Run |
-|---|---|---|---|---|---|
-| Tuning nonlinearity (%) | 0.148 | 0.261 | 0.635 (missed) | at most 0.5 | tune |
-| Ring frequency at 1.0 V (MHz) | 6.07 | 5.04 | 7.26 | at most 12.5 | tune |
-| Ring frequency at 0.6 V (MHz) | 2.37 | 1.49 | 3.35 | | tune |
-| Count span from the tuning curve | 3.25 | 3.12 | 3.44 | | tune |
-| Shortest restored half-period (ns) | 81.8 | 98.5 | 68.2 | at least 40 | tune |
-| Largest restorer delay (ns) | 6.46 | 8.53 | 5.46 | at most 10 | tune |
-| Restored duty cycle (%) | 50.1 to 50.4 | 50.1 to 50.4 | 50.2 to 50.4 | | tune |
-| Start-up time (us) | 1.14 | 1.92 | 1.02 | at most 10 | startup |
-| Mode ratio | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 | startup |
-| Mean count at 1.0 / 0.8 / 0.6 V | 5.33 / 3.72 / 2.09 | 4.44 / 2.89 / 1.32 | 6.39 / 4.70 / 2.95 | | steps |
-| Count span, whole modulator | 3.24 | 3.12 | 3.44 | at least 3.0 (tt), 2.0 | steps |
-| Power at 1.0 V input (uW) | 210 | 159 | 278 | at most 360 (tt) | steps |
+| Figure | tt sch | tt ext | slow_cold sch | slow_cold ext | fast_hot sch | fast_hot ext | Limit | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Tuning nonlinearity (%) | 0.145 | 0.136 | 0.487 | 0.356 | 0.241 | 0.063 | at most 0.5 | tune |
+| Ring frequency at 1.0 V (MHz) | 7.05 | 6.71 | 5.52 | 5.19 | 8.98 | 8.66 | at most 12.5 | tune |
+| Ring frequency at 0.6 V (MHz) | 2.82 | 2.67 | 1.68 | 1.57 | 4.10 | 3.92 | | tune |
+| Count span from the tuning curve | 3.72 | 3.56 | 3.38 | 3.18 | 4.30 | 4.17 | | tune |
+| Shortest restored half-period (ns) | 70.4 | 73.7 | 89.9 | 95.3 | 55.2 | 57.2 | at least 40 | tune |
+| Largest restorer delay (ns) | 3.79 (a) | 6.15 | 4.89 (a) | 7.99 | 3.08 (a) | 5.11 | at most 10 | tune |
+| Restored duty cycle (%) | | 50.1 to 50.6 | | 50.0 to 50.5 | | 50.1 to 50.5 | | tune |
+| Start-up time (us) | 1.04 | 1.18 | 1.75 | 1.64 | 0.90 | 1.12 | at most 10 | startup |
+| Mode ratio | 1.000 | 1.003 | 1.000 | 1.003 | 1.000 | 1.003 | 0.9 to 1.1 | startup |
+| Mean count at 1.0 / 0.8 / 0.6 V | | not recorded | | not recorded | | not recorded | | steps |
+| Count span, whole modulator | | not recorded | | not recorded | | not recorded | at least 3.0 (tt), 2.0 | steps |
+| Power at 1.0 V input (uW) | | not recorded | | not recorded | | not recorded | at most 360 (tt) | steps |
 
-The tune and startup figures come from `signoff sim signoff/ermo.toml BENCH
---corner CORNER --samples 0` on the schematic, one run a corner. With its 10
-mismatch samples at tt, the tune bench gave 0.15 to 0.16% and 6.02 to
-6.06 MHz in nine samples, while sample 1 locked into a wrong ring mode (design
-notes, section 2.7).
+(a) With the first ring cell; the restorer delay of the present cell was
+not run on the schematic.
 
-The steps figures come from `signoff sim signoff/ermo.toml steps --corner
-CORNER` on the schematic, six runs side by side on eight cores, with a copy
-of the bench that added ngspice's `rusage` report and a 150-minute limit.
-The bench runs the whole modulator on a fixed schedule with the supply on
-from the start, gear, KLU and a 0.1 ns maximum step (design notes, sections
-4.3 and 4.4). Each run kept one core busy, and the table below gives the CPU
-time that ngspice used.
+The schematic figures come from `signoff sim signoff/ermo.toml BENCH
+--corner CORNER --samples 0 --schematic`, one run a corner (design notes,
+sections 1.6 and 2.6). The extracted tune figures come from `signoff sim
+signoff/ermo_vco.toml tune`, the extracted startup figures from `signoff sim
+signoff/ermo.toml startup --samples 0`, one run a corner (design notes,
+section 5.3). The duty cycle was not collected on the schematic of the
+present cell. The whole modulator has not yet been run whole on the present ring cell,
+either on the schematic or on the extracted core, so its steps figures are
+not recorded here.
 
-| Corner | CPU minutes | Newton iterations | Every phase started by |
-|---|---|---|---|
-| tt | 69.1 | 482,158 | 0.570 us |
-| slow_cold | 64.3 | 447,231 | 0.568 us |
-| fast_hot | 72.8 | 519,300 | 0.355 us |
+Mismatch was run at tt on the schematic. With its 10 samples the tune bench
+read 0.148 to 0.167% and 7.00 to 7.04 MHz, and startup with 50 samples
+started every sample in the fundamental mode (mode ratio 0.9977 to 1.0037).
+A 50-sample startup at slow_cold did the same (0.9970 to 1.0047). The sign-off
+run repeats the 10-sample tune and startup at tt on the extracted core.
 
-The bench's time limit is 90 minutes a corner. In the sign-off run the
-three steps runs start after the tune and startup runs have been handed
-out, about 7 minutes in. The whole `.ci/run` of commit a126f54, on a clean
-clone with eight cores, took 80 minutes (4,787 s) and ended with verdict
-SIGNOFF OPEN. Its steps runs used 67.5, 63.5 and 72.7 CPU minutes at tt,
-slow_cold and fast_hot, and gave the same span and power as the table above.
+The steps bench runs the whole modulator on a fixed schedule with the supply
+on from the start, gear, KLU and a 0.1 ns maximum step (design notes,
+sections 4.3 and 4.4), and its time limit is 90 minutes a corner. With the first ring cell
+on the schematic, whole runs took 69.1, 64.3 and 72.8 CPU minutes at tt,
+slow_cold and fast_hot (design notes, section 4.4).
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -85,7 +84,61 @@ The blocks below are one SPICE subcircuit each, under `spice/`.
 | ermo_adder | d0..d10 y0..y3 vdd vss | 11-input popcount of kit cells |
 | ermo_modulator | vin vdd vss clk rst_n y0..y3 | ermo_vco, ermo_readout and ermo_adder |
 
-## 3 Use
+## 3 Layout
+
+The core, ermo_vco, is drawn by one Magic Tcl script (`layout/ermo_vco.tcl`)
+from the kit's device generators. The eleven delay cells sit in one row
+between two dummy cells, and every device is one finger of the schematic's
+width and length, so that LVS holds both. Each cell has six columns, a PMOS
+over an NMOS in each: the main inverters at the ends, then the latch, and
+the skip inverters in the middle. The ring PMOS share one well on top, the
+ring NMOS bodies are the substrate on vss, and tap fingers between the
+columns keep every device within the kit's 20 um latch-up distance. Rtop
+and Rbot are four 2 x 3.2 um rppd segments each, interleaved as D A B A B A B
+A B D to the left of the ring, with both dummies on vss. The restorers form
+a second row under their stages, and each phase reaches its restorer on a
+metal5 wire of the same length. Device terminals rise on metal3 to tracks on
+metal4 that run along each row.
+
+The stages are placed in the order 0, 10, 1, 9, 2, 8, 3, 7, 4, 6, 5, so
+that each phase reaches its next stage and its skip stage within five cells
+and no phase returns along the whole row. Each phase runs on one metal4
+track between the PMOS and NMOS rows, and phases whose cells do not overlap
+share a row. Every phase track is drawn as long as the longest, so the 22
+ring phases carry nearly the same wiring. The restorer's device sizes are
+set at the top of the script, and its devices and tracks are ordered to
+keep x, y, a and b short.
+
+`make layout` writes `build/layout/ermo_vco.gds`. Magic writes the rppd
+segments without EXTBlock, so `layout/finish.py` adds it, grown 0.18 um
+around each resistor's poly as Magic's own rule draws it. `make plot`
+renders `doc/ermo_vco_layout.png` from that GDS. Since the drawn wires are
+extracted, the ring and feed subcircuits carry no wire loads any more. The
+5 fF phase wires to the readout moved from ermo_vco to ermo_modulator and to
+the tune and startup benches. Both sign-off configurations simulate the
+extracted core, and signoff/ermo_vco.toml holds its DRC, LVS and extraction.
+
+The layout figures below come from `signoff run signoff/ermo_vco.toml --only
+drc,lvs,pex,faults`, and the capacitance on each net is summed from the
+extracted netlist that it writes. The planted fault drops the upper strap
+of feed segment A2, and LVS finds the open segment end.
+
+| Figure | Value |
+|---|---|
+| Area | 79,870 um2 (about 435 x 183 um) |
+| DRC, the kit's KLayout deck | no violation |
+| LVS | 285 devices and 14 ports match |
+| Wiring capacitance, extracted | 2,371 fF |
+| Wiring on each ring phase | 108 to 119 fF |
+| Wiring on each restorer's x, y, a, b and tail | 7.2, 7.6, 4.7, 7.4 to 7.5 and 2.9 fF |
+| Wiring on each restored phase | 2.7 fF |
+
+The extracted core's tune and startup figures are in the results table of
+section 1, and the plot below shows the drawn core.
+
+![ermo_vco layout](doc/ermo_vco_layout.png)
+
+## 4 Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last
@@ -100,7 +153,9 @@ make setup sim
 make test
 ```
 
-`make sim` runs the steps bench at tt through `signoff sim`. `make tune`,
+`make layout` builds the drawn core, which both sign-off configurations
+read, and `make plot` renders its plot. `make sim` runs the steps bench at
+tt through `signoff sim`. `make tune`,
 `make startup` and `make steps` run one bench at the corner given by
 `CORNER` (tt, slow_cold or fast_hot), and `make signoff` runs the whole
 sign-off. `benches/ring_sweep.py` is the sizing sweep of the feed and ring,
