@@ -199,5 +199,6 @@ The rows below use the columns of section 2.
      - The steps runs are held to the 0.1 ns step that they need, tune keeps
        its windows sized per level, and the drawn core's configuration runs
        beside the main one while the steps runs hold three cores. The whole
-       .ci/run time is recorded in the README.
+       .ci/run took 95 minutes on 8 cores, over the 90 minutes aimed at,
+       since the steps runs alone take 65 to 75 CPU minutes each.
      - The CI time in the README.

@@ -37,9 +37,9 @@ is not built yet.
 | Restored duty cycle (%) | | 50.1 to 50.6 | | 50.0 to 50.5 | | 50.1 to 50.5 | | tune |
 | Start-up time (us) | 1.04 | 1.18 | 1.75 | 1.64 | 0.90 | 1.12 | at most 10 | startup |
 | Mode ratio | 1.000 | 1.003 | 1.000 | 1.003 | 1.000 | 1.003 | 0.9 to 1.1 | startup |
-| Mean count at 1.0 / 0.8 / 0.6 V | | not recorded | | not recorded | | not recorded | | steps |
-| Count span, whole modulator | | not recorded | | not recorded | | not recorded | at least 3.0 (tt), 2.0 | steps |
-| Power at 1.0 V input (uW) | | not recorded | | not recorded | | not recorded | at most 360 (tt) | steps |
+| Mean count at 1.0 / 0.8 / 0.6 V | | 5.90 / 4.13 / 2.35 | | 4.56 / 2.99 / 1.39 | | 7.61 / 5.55 / 3.45 | | steps |
+| Count span, whole modulator | | 3.55 | | 3.17 | | 4.16 | at least 3.0 (tt), 2.0 | steps |
+| Power at 1.0 V input (uW) | | 223 | | 168 | | 297 | at most 360 (tt) | steps |
 
 (a) With the first ring cell; the restorer delay of the present cell was
 not run on the schematic.
@@ -50,9 +50,9 @@ sections 1.6 and 2.6). The extracted tune figures come from `signoff sim
 signoff/ermo_vco.toml tune`, the extracted startup figures from `signoff sim
 signoff/ermo.toml startup --samples 0`, one run a corner (design notes,
 section 5.3). The duty cycle was not collected on the schematic of the
-present cell. The whole modulator has not yet been run whole on the present ring cell,
-either on the schematic or on the extracted core, so its steps figures are
-not recorded here.
+present cell. The steps figures come from the steps runs of the CI run below, on the
+extracted core. The whole modulator has not been run on the schematic of the
+present ring cell.
 
 Mismatch was run at tt on the schematic. With its 10 samples the tune bench
 read 0.148 to 0.167% and 7.00 to 7.04 MHz, and startup with 50 samples
@@ -62,9 +62,26 @@ run repeats the 10-sample tune and startup at tt on the extracted core.
 
 The steps bench runs the whole modulator on a fixed schedule with the supply
 on from the start, gear, KLU and a 0.1 ns maximum step (design notes,
-sections 4.3 and 4.4), and its time limit is 90 minutes a corner. With the first ring cell
-on the schematic, whole runs took 69.1, 64.3 and 72.8 CPU minutes at tt,
-slow_cold and fast_hot (design notes, section 4.4).
+sections 4.3 and 4.4), and its time limit is 90 minutes a corner. The
+table below gives its runs in the whole `.ci/run` of commit 2cc0aee, on a
+clean clone with eight cores, on the extracted core.
+
+| Corner | CPU minutes | Every phase started by |
+|---|---|---|
+| tt | 69.4 | 0.479 us |
+| slow_cold | 65.2 | 0.601 us |
+| fast_hot | 74.4 | 0.339 us |
+
+CI runs both sign-off configurations side by side. The steps runs started
+about 13 minutes in, after the tune and startup runs had been handed out,
+and the faults check of signoff/ermo.toml reruns tune on its patched copy
+after them. The whole `.ci/run` took 95 minutes (5,673 s) and ended with exit
+status 0. signoff/ermo_vco.toml gave SIGNOFF PASS, and signoff/ermo.toml
+SIGNOFF OPEN with 12 of 23 rows met and every failing row on the pending
+list. This is over the 90 minutes aimed at, because the three steps runs
+alone take 65 to 75 CPU minutes each. In the same run the tune bench with
+its 10 mismatch samples at tt read 0.109 to 0.139% and 6.67 to 6.70 MHz, and
+startup with 10 samples 0.9994 to 1.0049, on the extracted core.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
