@@ -360,8 +360,10 @@ Ring voltage at 1.0 V    0.57 V   0.62 V    0.51 V
 f at 1.0 V, tune (MHz)   7.05     5.52      8.98
 Nonlinearity, tune (%)   0.14     0.49      0.24
 Shortest half-period     70 ns    90 ns     55 ns
-Restorer delay           6.5 ns   8.6 ns    5.5 ns
+Restorer delay (a)       6.5 ns   8.6 ns    5.5 ns
 ======================== ======== ========= ========
+
+(a) With the first restorer, before the change of section 1.6.
 
 The tune bench, with whole restorers and its own windows, reads the curve
 about 0.25% more concave than the sweep at tt and slow_cold. Slow_cold
@@ -460,7 +462,7 @@ inverters the ring shrugs the fault off: startup read 1.0004, 0.988 and
 1.0048 at tt, slow_cold and fast_hot, with starts at 1.13, 2.25 and 0.97 us
 (schematic, ``signoff sim`` startup with ``--samples 0 --schematic`` on a
 patched copy). The patch changes the schematic alone, so on the drawn core
-it would also need its layout twin (section 5.4). No row catches it, so it
+it would also need its layout twin (section 5.5). No row catches it, so it
 is not entered in the sign-off configuration and stays on the pending list
 as a listed miss.
 
@@ -488,7 +490,7 @@ The delay with the fault is longest at 0.6 V input, where the half-period
 is longest, and exceeds the row's 10 ns at every corner by more than
 fifteen times. The faulty figures come from ``signoff sim`` tune with
 ``--samples 0`` on a patched copy. The patch now changes the layout script
-too (section 5.4), and with the re-sized restorer the extracted tune at tt
+too (section 5.5), and with the re-sized restorer the extracted tune at tt
 read 194.3 ns.
 
 4. Whole-modulator transient
@@ -667,9 +669,25 @@ at slow_cold, against the specification's 10 ns. The wiring on the
 restorer's inner nodes is only a few femtofarads, but those nodes run on one
 to two microamperes. Section 1.6 gives the cause and the re-sized restorer,
 which reads 6.15, 7.99 and 5.11 ns at tt, slow_cold and fast_hot on the
-extracted core of section 5.3.
+extracted core of section 5.4.
 
-5.3 Extracted core with the new ring cell
+5.3 Long return wires in the first ring row
+-------------------------------------------
+
+The first layout placed the stages in ring order, so p10 and n10 returned
+to stage 0 on tracks along the whole row. Extraction gave them 135 and
+156 fF of wiring against 72 to 75 fF on the other phases, which makes the
+last stage slower than the rest, and the skip inputs of stages 0 and 1
+would have added two more such returns. The row now takes the stages in the
+order 0, 10, 1, 9, 2, 8, 3, 7, 4, 6, 5, so each phase reaches its next stage
+and its skip stage within five cells, and every phase track is drawn as
+long as the longest. The 22 ring phases then carry 108 to 119 fF (extracted,
+``signoff run signoff/ermo_vco.toml --only drc,lvs,pex,faults``). The same
+layout with the first restorer read a restorer delay of 10.01 ns at tt, and
+11.89 ns before its devices and tracks were reordered to shorten x, y, a
+and b (extracted tune at tt).
+
+5.4 Extracted core with the new ring cell
 -----------------------------------------
 
 The table below gives the tune and startup figures of the drawn core with
@@ -698,7 +716,7 @@ fast_hot, and slow_cold stays within the specification's 0.5% with 0.14%
 to spare. The extracted slow_cold figure misses the 0.35% aimed at on the
 schematic by 0.006.
 
-5.4 Planted faults on a drawn core
+5.5 Planted faults on a drawn core
 ----------------------------------
 
 Once ermo_vco is drawn, every bench of the sign-off configuration simulates

@@ -183,7 +183,7 @@ The rows below use the columns of section 2.
        stays a listed miss on the pending list.
      - Faults check of signoff/ermo.toml (inverted_restorer), and the unit
        test test_fault_patch_applies. Design notes, sections 3.2, 3.3 and
-       5.4.
+       5.5.
    * - 15
      - The kit's model gives fingered ring devices another current, so a
        layout drawn with fingers is not the circuit signed off.

@@ -49,7 +49,7 @@ The schematic figures come from `signoff sim signoff/ermo.toml BENCH
 sections 1.6 and 2.6). The extracted tune figures come from `signoff sim
 signoff/ermo_vco.toml tune`, the extracted startup figures from `signoff sim
 signoff/ermo.toml startup --samples 0`, one run a corner (design notes,
-section 5.3). The duty cycle was not collected on the schematic of the
+section 5.4). The duty cycle was not collected on the schematic of the
 present cell. The steps figures come from the steps runs of the CI run below, on the
 extracted core. The whole modulator has not been run on the schematic of the
 present ring cell.
