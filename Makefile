@@ -7,7 +7,7 @@ CONFIG  = signoff/ermo.toml
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test sim tune startup steps signoff crossings layout plot clean
+.PHONY: setup test sim tune startup modes readout steps signoff crossings layout plot clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -18,7 +18,7 @@ test:
 # main job: the whole modulator at one corner
 sim: steps
 
-tune startup steps: layout
+tune startup modes readout steps: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: layout
@@ -39,7 +39,7 @@ plot: build/layout/ermo_vco.gds
 
 # crossings of the specification's ranges, run outside CI
 crossings: layout
-	signoff sim crossings/crossings.toml tune startup restorer --samples 0 -j 4 \
+	signoff sim crossings/crossings.toml tune startup modes readout restorer --samples 0 -j 4 \
 	  --corner ss_hot,ff_cold,ff_hot_low,ss_passives_fast,ff_passives_slow \
 	  --out build/crossings
 

@@ -645,6 +645,32 @@ well inside the bench's 2 us. The bench's limit is raised to 90 minutes, a
 quarter above the slowest run, so that the sign-off run still ends inside
 the CI time budget.
 
+4.5 Readout and adder alone
+---------------------------
+
+The readout and the adder had run only inside steps, at the three sign-off
+corners, although whether a deck of kit cells stops in "timestep too small"
+depends on the corner and the circuit's size. The readout bench
+(``ermo/readout.py``) now runs them alone on the steps settings, with the
+supply on from the operating point and a 0.1 ns maximum step. Each phase
+comes from a source through 15 kOhm with a 0.3 ns edge, which is the
+restorer's output PMOS at tt, and carries the 5 fF phase wire. The adder
+outputs drive the D-input pairs of a register, as in steps.
+
+The phase pattern is drawn once from a fixed seed (11). From clock 3 to
+clock 29 each clock toggles a set of phases, every count from 0 to 11
+appears, and the counts 0, 11, 0 follow each other. No edge lies within
+5 ns of a clock edge, so the expected count of every clock is exact. The
+bench decodes y0 to y3 35 ns after each edge and prints the clocks whose
+count is wrong. The run stops at 1.21 us and costs about 4 CPU minutes.
+
+Every one of the 27 clocks was counted right at tt, slow_cold and fast_hot
+and at the five crossings of section 6 (schematic, ``signoff sim`` readout,
+one run a corner, 4.0 to 4.4 CPU minutes each), and no run stopped. The
+latest adder output settled 2.0 ns after the clock edge at tt and 3.2 ns
+at slow_cold. The rows readout_count_errors and readout_counts_checked hold
+it at every corner.
+
 5. Drawn core
 =============
 
@@ -665,9 +691,9 @@ The window length, and so the CPU time of tune, stays as it was.
 -----------------------------------
 
 The same extracted run read a restorer delay of 9.55 ns at tt and 12.65 ns
-at slow_cold, against the specification's 10 ns. The wiring on the
-restorer's inner nodes is only a few femtofarads, but those nodes run on one
-to two microamperes. Section 1.6 gives the cause and the re-sized restorer,
+at slow_cold, against the 10 ns of the project row restorer_delay. The
+wiring on the restorer's inner nodes is only a few femtofarads, but those
+nodes run on one to two microamperes. Section 1.6 gives the cause and the re-sized restorer,
 which reads 6.15, 7.99 and 5.11 ns at tt, slow_cold and fast_hot on the
 extracted core of section 5.4.
 
@@ -728,6 +754,68 @@ tune at tt read a restorer delay of 194.3 ns (``signoff sim`` tune at tt on a
 patched copy), and the patched core passed DRC and LVS against the patched
 schematic.
 
+5.6 Restorer spread under mismatch at slow_cold
+-----------------------------------------------
+
+Ten mismatch samples of the restorer testbench at slow_cold spread its delay
+from 7.72 to 13.50 ns (section 1.6), and the project row restorer_delay has
+no samples. Tune was therefore run once with its ten mismatch samples at
+slow_cold on the extracted core (``signoff sim signoff/ermo.toml tune
+--corner slow_cold``, default seed, about 5.3 minutes a run). The table
+below gives the nominal run and the range over the ten samples.
+
+=================================== ============ =======================
+Figure                              Nominal      Ten samples
+=================================== ============ =======================
+Tuning nonlinearity (%)             0.356        0.362 to 0.384
+f at 1.0 V (MHz)                    5.188        5.156 to 5.180
+Shortest restored half-period (ns)  95.3         93.2 to 94.8
+Largest restorer delay (ns)         7.99         6.94 to 9.76
+Restored duty cycle (%)             50.0 to 50.5 49.2 to 51.8
+=================================== ============ =======================
+
+Every sample meets the tuning rows. In the ring the restorer delay spreads
+less than on the testbench, which ran at 0.495 V common mode, while the
+ring's phases cross near the bottom rail, where the tail carries more
+current (section 1.6). The worst sample sits 0.24 ns inside
+the 10 ns of the project row. A fixed delay per phase is a static phase
+offset that the first-order loop shapes, and the half-period keeps more
+than twice the 40 ns clock period, so the spread is recorded rather than
+made a sampled row.
+
+5.7 Seeded modes on the extracted core
+--------------------------------------
+
+The skip width of section 2.5 is the least that kills a seeded three-wave
+state at slow_cold, and those seeds ran on the schematic at tt and
+slow_cold only. The modes bench (``benches/modes.sp``) now starts two
+copies of the extracted core, one with three waves and one with five, each
+with the loops in antiphase and the ring nodes held at 0.8 and 0.1 times
+the input. It runs them 3.3 us at 0.6 V and again 1.2 us at 1.0 V, and
+prints the mode ratio of each seed at the end. A seed that has not settled
+2.5 periods before the end, or a ring that stops, fails the run.
+
+The slowest decay at any corner or crossing was three waves at slow_cold,
+0.99 us at 0.6 V and 0.32 us at 1.0 V, against fundamental periods of 637
+and 193 ns there. Each run is twice that decay plus two periods of that
+ring. The table below gives the mode ratios, three then five waves at
+0.6 V and then at 1.0 V, and the time at which the wave count last changed
+in the same order (extracted, ``signoff sim`` modes, one run a corner).
+
+================ ===================================== ========================== =====
+Corner           Mode ratios                           Settled (us)               CPU s
+================ ===================================== ========================== =====
+tt               1.0028 / 1.0029 / 1.0021 / 1.0020     0.46 / 0.11 / 0.21 / 0.06  195
+slow_cold        1.0031 / 1.0031 / 1.0027 / 1.0026     0.99 / 0.17 / 0.32 / 0.12  171
+fast_hot         1.0027 / 1.0026 / 1.0016 / 1.0017     0.18 / 0.07 / 0.12 / 0.04  224
+================ ===================================== ========================== =====
+
+Every seed fell back to the fundamental mode, and the five crossings of
+section 6 did the same. A latch-only cell kept both states (section 2.5),
+so the skip inverters are what removes them. The seeds at slow_cold take
+longest to die, which leaves the least margin there, but none survived. The
+project row seeded_mode holds the ratio at every corner.
+
 6. Crossings
 ============
 
@@ -737,7 +825,11 @@ shortest benches at the crossings of ``crossings/crossings.toml``, run once
 outside CI with ``make crossings`` (``signoff sim`` tune, startup and
 restorer with ``--samples 0``). Tune and startup simulate the extracted
 core, and the restorer bench the restorer's schematic, without wiring and
-with 10 ns input edges. Every row held at every crossing.
+with 10 ns input edges. The modes bench (extracted) and the readout bench
+(schematic) were added later. Each ran once at each crossing through
+``signoff sim`` on a copy of the crossings configuration that added the
+bench, one crossing a run (sections 4.5 and 5.7). Every row held at every
+crossing.
 
 ========================= ========= ========= ========== ============ ============
 Figure                    ss 85 C   ff -40 C  ff 85 C    ss, bcs      ff, wcs
@@ -753,9 +845,13 @@ Mode ratio                1.003     1.003     1.003      1.003        1.003
 Restorer bench rise (ns)  4.21      2.24      3.38       4.16         2.44
 Restorer bench fall (ns)  4.56      2.34      3.57       4.46         2.55
 Restorer bench duty (%)   50.4      50.1      50.2       50.3         50.1
+Seeded mode ratio, least  1.0023    1.0025    1.0019     1.0028       1.0024
+Seeded mode ratio, most   1.0028    1.0028    1.0027     1.0029       1.0028
+Slowest seed settled (us) 0.46      0.46      0.18       0.67         0.31
+Readout count errors      0 of 27   0 of 27   0 of 27    0 of 27      0 of 27
 ========================= ========= ========= ========== ============ ============
 
 The passives crossings run at 27 C, ss with 1.08 V and ff with 1.32 V. The
 tightest figures are the nonlinearity at ff and -40 C, 0.043 inside the
 specification's 0.5%, and the restorer delay at ss and 85 C, 1.07 ns inside
-its 10 ns.
+the project row's 10 ns.

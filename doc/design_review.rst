@@ -14,8 +14,10 @@ specification and the plan in hand. They worked cases by hand and by small
 calculations, without circuit simulation. A second reading of the plan added
 one case on the spectrum measurement. A review of the first circuit, with
 short runs of its benches on the schematic at tt, slow_cold and fast_hot,
-added findings 11 to 16 in section 3. No limit of the specification was
-eased by any fix.
+added findings 11 to 16 in section 3. A review of the drawn core, with
+mismatch runs at seeds the project does not use and tune and startup at
+two further crossings, added findings 17 to 26 in section 4. No limit of
+the specification was eased by any fix.
 
 2. Findings
 ===========
@@ -202,3 +204,102 @@ The rows below use the columns of section 2.
        .ci/run took 95 minutes on 8 cores, over the 90 minutes aimed at,
        since the steps runs alone take 65 to 75 CPU minutes each.
      - The CI time in the README.
+
+4. Review of the drawn core
+===========================
+
+The rows below use the columns of section 2. Findings 18, 21, 24 and 25
+concern the model and the datasheet, which are not built yet, and stand on
+the pending list with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The whole .ci/run took 95 minutes on eight cores. steps was the last
+       bench, so its three runs started about 13 minutes in, and the two
+       configurations each claimed every core. One steps run alone on
+       another host took 85.8 minutes against its 90-minute limit.
+     - CI time, and a time-out on a slower host
+     - steps is listed first. The drawn core's configuration gets two cores
+       and the main one the rest. The first window opens after a 1 us start
+       limit, so a run is 355 clocks in place of 380. The limit is 110
+       minutes of wall time, and each steps run prints its CPU and wall
+       minutes.
+     - The CI time table in the README, with the CPU and wall minutes of
+       each steps run.
+   * - 18
+     - On two cores one slot runs two steps runs back to back, past the
+       120-minute CI limit.
+     - Risk to a landing on a smaller machine
+     - The cost cuts of finding 17. The README gives the CPU-minute sum of
+       the whole .ci/run, from which the time on fewer cores can be read.
+     - That sum in the README.
+   * - 19
+     - The skip inverters are the least that kills a seeded three-wave
+       state, and the seeded runs were made on the schematic at tt and
+       slow_cold only.
+     - Yield risk with no measure
+     - A modes bench starts the extracted ring with three and with five
+       waves, the loops in antiphase, and reads the surviving mode.
+     - Project row seeded_mode at every corner, and the crossings table of
+       the design notes, section 6.
+   * - 20
+     - The readout and the adder had run only inside steps at the three
+       CI corners, never at the crossings.
+     - Untested corners of the kit-cell blocks
+     - A readout bench drives the readout and adder alone with a seeded
+       phase pattern through 15 kOhm and checks the count of every clock.
+     - Project rows readout_count_errors and readout_counts_checked at
+       every corner, and the crossings table.
+   * - 21
+     - The model's stage-delay mismatch was to come from the nominal tune
+       sweep, which holds no mismatch.
+     - The model would ignore mismatch
+     - The model bench measures the edge offsets in its own sweep, and a
+       sampled model row draws the mismatch at every corner.
+     - Not built yet (model).
+   * - 22
+     - Ten mismatch samples of the restorer testbench spread the delay from
+       7.72 to 13.50 ns at slow_cold, against a 10 ns project row with no
+       samples.
+     - Low, a static phase offset
+     - Tune with ten mismatch samples at slow_cold on the extracted core:
+       restorer delay 6.94 to 9.76 ns, duty cycle 49.2 to 51.8%, every
+       tuning row met.
+     - The design notes, section 5.6. The datasheet is not written yet.
+   * - 23
+     - The delay cell has two skip inverters beside the two main and two
+       auxiliary inverters that the specification names.
+     - Departure from the specification
+     - Stated as a departure with its reason and evidence.
+     - The pending row delay_cell_skip_inverters, and the design notes,
+       section 2.5. The datasheet is not written yet.
+   * - 24
+     - The ring draws about 120 uA from the input at 1.0 V, so the 100 ohm
+       source costs about 1.2% of gain, and the extraction holds no gate
+       resistance.
+     - A user sizing the driver lacks the figure
+     - The datasheet's pin table gives the input current and resistance,
+       and its layout section states that extraction is capacitance only.
+     - Not built yet (datasheet).
+   * - 25
+     - ``make sim`` runs steps for over an hour, prints no converter figure
+       and fails on the model row that has no value yet.
+     - Misleading main job
+     - Once the model exists, ``make sim`` runs the model bench and
+       ``make steps`` keeps the transistor run.
+     - Not built yet (model).
+   * - 26
+     - The README described the first delay cell, and the design notes
+       called the 10 ns restorer row the specification's.
+     - Documents out of step
+     - The README's block table gives the present cell and its skip ports,
+       and the notes name restorer_delay as a project row.
+     - The README, section 2, and the design notes, sections 5.2 and 6.

@@ -14,8 +14,14 @@ from .waveform import RecordError, crossings, period, read_record, supply
 STAGES = 11
 STOP = 10e-6
 PHASES = [f"v(ph{index})" for index in range(STAGES)]
-POSITIVE = [f"v(xdut.p{index})" for index in range(STAGES)]
-NEGATIVE = [f"v(xdut.n{index})" for index in range(STAGES)]
+
+
+def ring_columns(instance):
+    """Record columns of the positive and negative ring nodes of one ermo_vco."""
+    return [f"v({instance}.p{index})" for index in range(STAGES)], [f"v({instance}.n{index})" for index in range(STAGES)]
+
+
+POSITIVE, NEGATIVE = ring_columns("xdut")
 
 
 def start_time(record, threshold):
@@ -29,20 +35,23 @@ def start_time(record, threshold):
     return latest
 
 
-def mode_ratio(record, threshold):
+def mode_ratio(record, threshold, instance="xdut", phase=PHASES[0], periods=3):
     """Ring period over twice the summed stage delays, from the last whole turn of the record.
 
-    A stage delay runs from a rising differential crossing at one stage to the
-    next rising crossing at the stage after it. The ring is twisted between the
-    last stage and the first, so the turn closes on a falling crossing.
+    The period is fitted to the last periods of the restored phase, and one
+    earlier rising edge must precede them. A stage delay runs from a rising
+    differential crossing at one stage to the next rising crossing at the
+    stage after it. The ring is twisted between the last stage and the first,
+    so the turn closes on a falling crossing.
     """
     time = record["time"]
-    rises = crossings(time, record[PHASES[0]], threshold, "rise")
-    if len(rises) < 5:
+    rises = crossings(time, record[phase], threshold, "rise")
+    if len(rises) < periods + 2:
         raise RecordError("too few periods after start-up for a mode ratio")
-    ring_period = period(rises[-4:])
+    ring_period = period(rises[-periods - 1:])
 
-    differential = [record[positive] - record[negative] for positive, negative in zip(POSITIVE, NEGATIVE)]
+    positives, negatives = ring_columns(instance)
+    differential = [record[positive] - record[negative] for positive, negative in zip(positives, negatives)]
     edges = [crossings(time, stage, 0.0, "rise") for stage in differential]
     first_falls = crossings(time, differential[0], 0.0, "fall")
 

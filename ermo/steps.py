@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from time import monotonic
 from pathlib import Path
 
 import numpy as np
@@ -24,10 +25,14 @@ LEVELS = [1.0, 0.8, 0.6]
 RAMP = 5e-9
 SETTLE = 10
 COUNTED = 100
-START_LIMIT = 2e-6
 PHASES = 11
 BITS = 4
 RISES = 3
+
+# Every phase had risen three times by 0.60 us at every corner on the
+# extracted core, so a 1 us limit leaves 0.4 us of margin and saves 25
+# clocks of the run.
+START_LIMIT = 1e-6
 
 # ----------------------------------------------------------------------------
 # Simulator settings
@@ -96,19 +101,45 @@ def source():
     return "pwl(" + " ".join(points) + ")"
 
 
-def control():
-    columns = " ".join(COLUMNS)
+def control(columns=COLUMNS, record="steps.dat"):
+    names = " ".join(columns)
     return [
         ".control",
-        f"save {columns}",
+        f"save {names}",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"wrdata steps.dat {columns}",
+        f"wrdata {record} {names}",
         "quit",
         ".endc",
     ]
+
+
+def clock_and_reset():
+    """Clock through 50 ohm, and reset released half a clock after edge 2."""
+    release = edge(2) + CLOCK / 2
+    return [
+        f"Vclk clksrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} 0.5n 0.5n {CLOCK / 2 - 0.5e-9:.6g} {CLOCK:.6g})",
+        "Rclk clksrc clk 50",
+        f"Vrst rstsrc 0 pwl(0 0 {release:.6g} 0 {release + 0.5e-9:.6g} {{vdd}})",
+        "Rrst rstsrc rst_n 1k",
+    ]
+
+
+def register_loads():
+    lines = [
+        "* decimator input register D pins as load",
+        "* Each adder output drives only the D-input pair of a kit sg13g2_dfrbp_1",
+        "* (0.42/0.13 um each), since D reaches no other device. Whole flip-flops",
+        "* would add their clocked internals to every time step.",
+    ]
+    for bit in range(BITS):
+        lines += [
+            f"XMloadn{bit} db{bit} y{bit} 0   0   sg13_lv_nmos w=0.42u l=0.13u ng=1",
+            f"XMloadp{bit} db{bit} y{bit} vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1",
+        ]
+    return lines
 
 
 def deck(header, netlist, root):
@@ -123,24 +154,13 @@ def deck(header, netlist, root):
         "Vdd vdd 0 {vdd}",
         f"Vsrc src 0 {source()}",
         f"Rsrc src vin {SOURCE_RESISTANCE:g}",
-        f"Vclk clksrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} 0.5n 0.5n {CLOCK / 2 - 0.5e-9:.6g} {CLOCK:.6g})",
-        "Rclk clksrc clk 50",
-        f"Vrst rstsrc 0 pwl(0 0 {edge(2) + CLOCK / 2:.6g} 0 {edge(2) + CLOCK / 2 + 0.5e-9:.6g} {{vdd}})",
-        "Rrst rstsrc rst_n 1k",
+        *clock_and_reset(),
         "",
         "* modulator",
         "Xdut vin vdd 0 clk rst_n y0 y1 y2 y3 ermo_modulator",
         "",
-        "* decimator input register D pins as load",
-        "* Each adder output drives only the D-input pair of a kit sg13g2_dfrbp_1",
-        "* (0.42/0.13 um each), since D reaches no other device. Whole flip-flops",
-        "* would add their clocked internals to every time step.",
+        *register_loads(),
     ]
-    for bit in range(BITS):
-        lines += [
-            f"XMloadn{bit} db{bit} y{bit} 0   0   sg13_lv_nmos w=0.42u l=0.13u ng=1",
-            f"XMloadp{bit} db{bit} y{bit} vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1",
-        ]
     lines += ["", f".tran {TRAN_STEP:.6g} {STOP:.6g} 0 {MAX_STEP:.6g}", ""]
     lines += control()
     lines += [".end", ""]
@@ -248,17 +268,18 @@ def results(record, vdd):
 # Run
 # ----------------------------------------------------------------------------
 
-def simulate(folder):
-    """Runs steps.sp in folder and returns the CPU seconds that ngspice used."""
-    began = sum(os.times()[2:4])
-    with open(folder / "steps.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "steps.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    used = sum(os.times()[2:4]) - began
-    text = (folder / "steps.log").read_text(errors="replace")
+def simulate(folder, name="steps"):
+    """Runs NAME.sp in folder and returns the CPU and wall seconds that ngspice used."""
+    log_path = folder / f"{name}.log"
+    began, started = sum(os.times()[2:4]), monotonic()
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    used, waited = sum(os.times()[2:4]) - began, monotonic() - started
+    text = log_path.read_text(errors="replace")
     trouble = re.findall(r"(?im)^.*(?:error|timestep too small|aborted).*$", text)
     if done.returncode != 0 or trouble:
-        raise RecordError(f"ngspice failed ({done.returncode}): {trouble[:2]}, see {folder}/steps.log")
-    return used
+        raise RecordError(f"ngspice failed ({done.returncode}): {trouble[:2]}, see {log_path}")
+    return used, waited
 
 
 def main():
@@ -273,7 +294,7 @@ def main():
 
     (folder / "steps.sp").write_text(deck(header, netlist, root))
     try:
-        used = simulate(folder)
+        used, waited = simulate(folder)
         record = read_record(folder / "steps.dat", COLUMNS)
         figures, samples, first_clock = results(record, vdd)
     except RecordError as error:
@@ -284,7 +305,7 @@ def main():
         out.write("level_v,clock,count\n")
         for (level, first, _), values in zip(windows(first_clock), samples.values()):
             out.writelines(f"{level},{first + index},{value}\n" for index, value in enumerate(values))
-    print(f"steps: ngspice used {used / 60:.1f} CPU minutes")
+    print(f"steps: ngspice used {used / 60:.1f} CPU minutes in {waited / 60:.1f} minutes")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -169,7 +169,7 @@ def test_startup_fails_without_oscillation():
 OPENING = 50
 
 
-def steps_record(count_of, starts=1.0e-6, frequency=5e6, current=-1.5e-4, settle=2e-9, opening=OPENING):
+def steps_record(count_of, starts=0.3e-6, frequency=5e6, current=-1.5e-4, settle=2e-9, opening=OPENING):
     """Adder bits that change settle after each clock edge, and restored phases
     whose third rise is at starts + 2.25 / frequency plus 1 ns per phase."""
     time = np.arange(0.0, steps.edge(steps.stop_clock(opening)) + STEP / 2, STEP)
@@ -203,7 +203,7 @@ def test_steps_known_means():
     assert figures["count_0v6"] == pytest.approx(3.5)
     assert figures["span_counts"] == pytest.approx(3.0)
     assert figures["power_uw"] == pytest.approx(1.5e-4 * 1.2e6 + 0.988 * 0.012 / 100 * 1e6, rel=1e-3)
-    assert figures["start_us"] == pytest.approx(1.0 + 2.25 / 5 + 0.010, abs=1e-5)
+    assert figures["start_us"] == pytest.approx(0.3 + 2.25 / 5 + 0.010, abs=1e-5)
     assert samples[1.0][:2] == [pattern[1.0][OPENING % 2], pattern[1.0][(OPENING + 1) % 2]]
 
 
@@ -247,12 +247,12 @@ def test_steps_average_of_known_signals():
 
 def test_steps_fails_on_late_start():
     with pytest.raises(RecordError, match="not started"):
-        steps.results(steps_record(lambda level, clock: 5, starts=2.5e-6, opening=75), VDD)
+        steps.results(steps_record(lambda level, clock: 5, starts=0.6e-6, opening=75), VDD)
 
 
 def test_steps_fails_on_early_window():
     with pytest.raises(RecordError, match="less than 10 clocks"):
-        steps.results(steps_record(lambda level, clock: 5, starts=1.0e-6, opening=40), VDD)
+        steps.results(steps_record(lambda level, clock: 5, starts=0.3e-6, opening=25), VDD)
 
 
 def test_steps_fails_on_stopped_phase_or_mid_rail_sample():

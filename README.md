@@ -37,6 +37,8 @@ is not built yet.
 | Restored duty cycle (%) | | 50.1 to 50.6 | | 50.0 to 50.5 | | 50.1 to 50.5 | | tune |
 | Start-up time (us) | 1.04 | 1.18 | 1.75 | 1.64 | 0.90 | 1.12 | at most 10 | startup |
 | Mode ratio | 1.000 | 1.003 | 1.000 | 1.003 | 1.000 | 1.003 | 0.9 to 1.1 | startup |
+| Mode ratio after three- and five-wave starts | | 1.0020 to 1.0029 | | 1.0026 to 1.0031 | | 1.0016 to 1.0027 | 0.9 to 1.1 | modes |
+| Readout count errors in 27 clocks | 0 | | 0 | | 0 | | 0 | readout |
 | Mean count at 1.0 / 0.8 / 0.6 V | | 5.90 / 4.13 / 2.35 | | 4.56 / 2.99 / 1.39 | | 7.61 / 5.55 / 3.45 | | steps |
 | Count span, whole modulator | | 3.55 | | 3.17 | | 4.16 | at least 3.0 (tt), 2.0 | steps |
 | Power at 1.0 V input (uW) | | 223 | | 168 | | 297 | at most 360 (tt) | steps |
@@ -49,8 +51,11 @@ The schematic figures come from `signoff sim signoff/ermo.toml BENCH
 sections 1.6 and 2.6). The extracted tune figures come from `signoff sim
 signoff/ermo_vco.toml tune`, the extracted startup figures from `signoff sim
 signoff/ermo.toml startup --samples 0`, one run a corner (design notes,
-section 5.4). The duty cycle was not collected on the schematic of the
-present cell. The steps figures come from the steps runs of the CI run below, on the
+section 5.4). The modes figures come from `signoff sim signoff/ermo.toml
+modes` and the readout figures from `signoff sim signoff/ermo.toml
+readout`, one run a corner (design notes, sections 5.7 and 4.5). The readout
+and adder are not drawn, so their bench runs on the schematic. The duty
+cycle was not collected on the schematic of the present cell. The steps figures come from the steps runs of the CI run below, on the
 extracted core. The whole modulator has not been run on the schematic of the
 present ring cell.
 
@@ -59,6 +64,10 @@ read 0.148 to 0.167% and 7.00 to 7.04 MHz, and startup with 50 samples
 started every sample in the fundamental mode (mode ratio 0.9977 to 1.0037).
 A 50-sample startup at slow_cold did the same (0.9970 to 1.0047). The sign-off
 run repeats the 10-sample tune and startup at tt on the extracted core.
+Tune with 10 mismatch samples at slow_cold on the extracted core (`signoff
+sim signoff/ermo.toml tune --corner slow_cold`, run once outside CI) read
+0.362 to 0.384% nonlinearity, a restorer delay of 6.94 to 9.76 ns and a
+restored duty cycle of 49.2 to 51.8% (design notes, section 5.6).
 
 The steps bench runs the whole modulator on a fixed schedule with the supply
 on from the start, gear, KLU and a 0.1 ns maximum step (design notes,
@@ -93,9 +102,9 @@ The blocks below are one SPICE subcircuit each, under `spice/`.
 | Block | Ports | Content |
 |---|---|---|
 | ermo_feed | vin top bot vss | Rtop and Rbot, four 2 x 3.2 um rppd segments each, with end dummies |
-| ermo_delay_cell | inp inn outp outn top bot vss | two main inverters and a cross-coupled latch of a quarter their width |
+| ermo_delay_cell | inp inn outp outn top bot vss skp skn | two main inverters, a cross-coupled latch at 0.13 of their width, and two skip inverters driven from two stages back |
 | ermo_ring | top bot vss p0..p10 n0..n10 | eleven delay cells, crossed once |
-| ermo_restorer | inp inn out vdd vss | PMOS-input stage, level shifter and output inverter |
+| ermo_restorer | inp inn out vdd vss | PMOS-input stage with diode and cross-coupled NMOS loads, level shifter and output inverter |
 | ermo_vco | vin vdd vss ph0..ph10 | feed, ring and eleven restorers |
 | ermo_readout | ph0..ph10 clk rst_n d0..d10 vdd vss | two sg13g2_dfrbp_1 and one sg13g2_xor2_1 per phase, clock buffers |
 | ermo_adder | d0..d10 y0..y3 vdd vss | 11-input popcount of kit cells |
@@ -173,7 +182,7 @@ make test
 `make layout` builds the drawn core, which both sign-off configurations
 read, and `make plot` renders its plot. `make sim` runs the steps bench at
 tt through `signoff sim`. `make tune`,
-`make startup` and `make steps` run one bench at the corner given by
+`make startup`, `make modes`, `make readout` and `make steps` run one bench at the corner given by
 `CORNER` (tt, slow_cold or fast_hot), and `make signoff` runs the whole
 sign-off. `benches/ring_sweep.py` is the sizing sweep of the feed and ring,
 which runs outside the sign-off.
