@@ -671,6 +671,38 @@ latest adder output settled 2.0 ns after the clock edge at tt and 3.2 ns
 at slow_cold. The rows readout_count_errors and readout_counts_checked hold
 it at every corner.
 
+4.6 Order of the sign-off runs
+------------------------------
+
+The whole .ci/run of the drawn core took 95 minutes on eight cores, because
+the steps runs started about 13 minutes in and both configurations claimed
+every core. Listing steps first among the benches of signoff/ermo.toml does
+not start it first. Short starts of ``signoff run signoff/ermo.toml --only
+spec`` with -j 1, 2 and 7, each stopped after its first runs had begun,
+started tune runs every time (first tune at slow_cold with -j 1, and with
+-j 7 the three corners and the first four mismatch samples). A copy of the
+configuration with a project row on steps placed before every other project
+row started tune first as well. The runs follow the rows, and the locked
+tune rows come first, so the steps runs wait behind 13 tune runs and three
+startup runs.
+
+The main configuration now takes every core but one, which lets the steps
+runs start after two rounds of tune runs, and the drawn core's
+configuration takes the last core for its DRC, LVS and three tune runs.
+The first steps window opens after a 1 us start limit in place of 2 us,
+since every phase had started by 0.60 us at every corner on the extracted
+core. A steps run at tt with that limit (``signoff sim signoff/ermo.toml
+steps --corner tt``, extracted core, beside up to seven other simulations)
+took 74.5 CPU minutes in 74.6 minutes and gave 5.90 / 4.12 / 2.35 counts,
+a span of 3.55 counts and 222.6 uW, as before. Its record shows the count
+at the new level in the first whole clock after each input step (clocks 136
+and 246), and the mean of the first 20 clocks of each window equal to that
+of all 100. The gap between windows is therefore three clocks in place of
+ten, and a run is 341 clocks (13.65 us) in place of 380. The start rule of
+ten clocks after the last phase's third rise is unchanged. The bench's
+limit of 110 minutes of wall time holds the 85.8 minutes that one run of
+the first schedule took alone on a slower host, with room.
+
 5. Drawn core
 =============
 

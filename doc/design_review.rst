@@ -60,7 +60,8 @@ stands in the pending list until it exists.
      - Breaks model agreement
      - Levels run 1.0, 0.8 and 0.6 V. The first window opens only after
        every phase has risen three times and ten more clocks have passed,
-       and the bench fails if the ring has not started within 2 us.
+       and the bench fails if the ring has not started within 2 us (1 us
+       since finding 17).
      - steps bench (ermo/steps.py) at every corner, and the unit tests
        test_steps_fails_on_late_start and test_steps_schedule_follows_start_rule.
    * - 4
@@ -86,7 +87,8 @@ stands in the pending list until it exists.
      - The steps bench is never a fault's target, and its CPU time is
        recorded at each corner. With the 0.1 ns step that the kit cells
        need, a whole run takes 63 to 73 CPU minutes a corner, so the
-       bench's limit is 90 minutes (design notes, section 4.4).
+       bench's limit is 90 minutes (design notes, section 4.4), and 110
+       minutes since finding 17.
      - steps bench in CI, CPU time in the README results.
    * - 7
      - A 7 MHz typical target puts fast_hot at 11 to 12 MHz, where a 45%
@@ -227,13 +229,17 @@ the pending list with them.
        configurations each claimed every core. One steps run alone on
        another host took 85.8 minutes against its 90-minute limit.
      - CI time, and a time-out on a slower host
-     - steps is listed first. The drawn core's configuration gets two cores
-       and the main one the rest. The first window opens after a 1 us start
-       limit, so a run is 355 clocks in place of 380. The limit is 110
-       minutes of wall time, and each steps run prints its CPU and wall
-       minutes.
+     - Listing steps first does not move it, because signoff starts the
+       runs in the order of the rows, and the locked tune rows come first.
+       The main configuration therefore takes every core but one and the
+       drawn core's configuration the last, so that the steps runs start
+       after two rounds of tune runs and nothing shares a core. The first
+       window opens after a 1 us start limit, and three clocks in place of
+       ten separate the windows, so a run is 341 clocks in place of 380.
+       The limit is 110 minutes of wall time, and each steps run prints
+       its CPU and wall minutes, which .ci/run lists.
      - The CI time table in the README, with the CPU and wall minutes of
-       each steps run.
+       each steps run. The design notes, section 4.6.
    * - 18
      - On two cores one slot runs two steps runs back to back, past the
        120-minute CI limit.

@@ -25,6 +25,10 @@ LEVELS = [1.0, 0.8, 0.6]
 RAMP = 5e-9
 SETTLE = 10
 COUNTED = 100
+
+# The count takes its new level in the first whole clock after an input
+# step (extracted core, tt), so three clocks between windows are enough.
+GAP = 3
 PHASES = 11
 BITS = 4
 RISES = 3
@@ -63,7 +67,7 @@ def windows(opening):
     """(level, first clock, last clock + 1) of each counting window."""
     found = []
     for index, level in enumerate(LEVELS):
-        first = opening + index * (COUNTED + SETTLE)
+        first = opening + index * (COUNTED + GAP)
         found.append((level, first, first + COUNTED))
     return found
 

@@ -179,7 +179,7 @@ def steps_record(count_of, starts=0.3e-6, frequency=5e6, current=-1.5e-4, settle
         source += np.interp(time, [moment, moment + steps.RAMP], [0.0, after - before])
     level = np.full_like(time, steps.LEVELS[0])
     for value, (_, first, _) in zip(steps.LEVELS[1:], steps.windows(opening)[1:]):
-        level[clock >= first - steps.SETTLE] = value
+        level[clock >= first - steps.GAP] = value
     value = np.array([count_of(lev, number) for lev, number in zip(level, clock)])
     record = {"time": time}
     for bit in range(steps.BITS):
@@ -290,10 +290,10 @@ def test_steps_schedule_follows_start_rule():
     assert steps.edge(steps.OPENING) >= latest > steps.edge(steps.OPENING - 1)
     assert [last - first for _, first, last in steps.windows(OPENING)] == [100, 100, 100]
     for (_, before, _), (_, after, _) in zip(steps.windows(OPENING), steps.windows(OPENING)[1:]):
-        assert after - before == steps.COUNTED + steps.SETTLE
+        assert after - before == steps.COUNTED + steps.GAP
     for moment, (_, _, last) in zip(steps.steps_at(OPENING), steps.windows(OPENING)):
         assert steps.edge(last) - moment == pytest.approx(steps.CLOCK / 2)
-    assert steps.stop_clock(OPENING) == OPENING + 320
+    assert steps.stop_clock(OPENING) == OPENING + 306
 
 
 def test_steps_deck_follows_schedule():
