@@ -703,6 +703,19 @@ ten clocks after the last phase's third rise is unchanged. The bench's
 limit of 110 minutes of wall time holds the 85.8 minutes that one run of
 the first schedule took alone on a slower host, with room.
 
+The whole .ci/run of commit dd4116d on a clean clone with eight cores took
+97.4 minutes, still over the 90 aimed at. Its steps runs started 13.7 to
+14.2 minutes in, after the 13 tune and 13 startup runs, and took 69.8,
+66.6 and 75.7 CPU minutes at tt, slow_cold and fast_hot, each in the same
+wall time. The last of them ended 90.0 minutes in, and the faults check
+then reran tune at every corner for 7.5 minutes. The counts were 5.90 /
+4.12 / 2.35, 4.57 / 3.00 / 1.39 and 7.61 / 5.54 / 3.45 at 1.0 / 0.8 /
+0.6 V, within 0.01 of those with the ten-clock gap. The steps runs cost
+about 4.9 to 5.5 CPU minutes per simulated microsecond on this machine,
+against 4.3 to 4.9 in the CI run of the first schedule, so the host
+decides as much as the schedule. The runs ahead of steps and the faults
+check make up 21 of the 97 minutes, and they are where the next cut lies.
+
 5. Drawn core
 =============
 

@@ -237,9 +237,10 @@ the pending list with them.
        window opens after a 1 us start limit, and three clocks in place of
        ten separate the windows, so a run is 341 clocks in place of 380.
        The limit is 110 minutes of wall time, and each steps run prints
-       its CPU and wall minutes, which .ci/run lists.
+       its CPU and wall minutes, which .ci/run lists. The whole .ci/run
+       then took 97.4 minutes, still over the 90 aimed at.
      - The CI time table in the README, with the CPU and wall minutes of
-       each steps run. The design notes, section 4.6.
+       each steps run. The design notes, section 4.6. Open: the CI time.
    * - 18
      - On two cores one slot runs two steps runs back to back, past the
        120-minute CI limit.

@@ -39,8 +39,8 @@ is not built yet.
 | Mode ratio | 1.000 | 1.003 | 1.000 | 1.003 | 1.000 | 1.003 | 0.9 to 1.1 | startup |
 | Mode ratio after three- and five-wave starts | | 1.0020 to 1.0029 | | 1.0026 to 1.0031 | | 1.0016 to 1.0027 | 0.9 to 1.1 | modes |
 | Readout count errors in 27 clocks | 0 | | 0 | | 0 | | 0 | readout |
-| Mean count at 1.0 / 0.8 / 0.6 V | | 5.90 / 4.13 / 2.35 | | 4.56 / 2.99 / 1.39 | | 7.61 / 5.55 / 3.45 | | steps |
-| Count span, whole modulator | | 3.55 | | 3.17 | | 4.16 | at least 3.0 (tt), 2.0 | steps |
+| Mean count at 1.0 / 0.8 / 0.6 V | | 5.90 / 4.12 / 2.35 | | 4.57 / 3.00 / 1.39 | | 7.61 / 5.54 / 3.45 | | steps |
+| Count span, whole modulator | | 3.55 | | 3.18 | | 4.16 | at least 3.0 (tt), 2.0 | steps |
 | Power at 1.0 V input (uW) | | 223 | | 168 | | 297 | at most 360 (tt) | steps |
 
 (a) With the first ring cell; the restorer delay of the present cell was
@@ -55,9 +55,10 @@ section 5.4). The modes figures come from `signoff sim signoff/ermo.toml
 modes` and the readout figures from `signoff sim signoff/ermo.toml
 readout`, one run a corner (design notes, sections 5.7 and 4.5). The readout
 and adder are not drawn, so their bench runs on the schematic. The duty
-cycle was not collected on the schematic of the present cell. The steps figures come from the steps runs of the CI run below, on the
-extracted core. The whole modulator has not been run on the schematic of the
-present ring cell.
+cycle was not collected on the schematic of the present cell. The steps
+figures come from the steps runs of the CI run below, on the extracted core
+with the schematic readout and adder. The whole modulator has not been run
+on the schematic of the present ring cell.
 
 Mismatch was run at tt on the schematic. With its 10 samples the tune bench
 read 0.148 to 0.167% and 7.00 to 7.04 MHz, and startup with 50 samples
@@ -71,26 +72,43 @@ restored duty cycle of 49.2 to 51.8% (design notes, section 5.6).
 
 The steps bench runs the whole modulator on a fixed schedule with the supply
 on from the start, gear, KLU and a 0.1 ns maximum step (design notes,
-sections 4.3 and 4.4), and its time limit is 90 minutes a corner. The
-table below gives its runs in the whole `.ci/run` of commit 2cc0aee, on a
-clean clone with eight cores, on the extracted core.
+sections 4.3, 4.4 and 4.6). The first window opens ten clocks after a 1 us
+start limit, three clocks separate the windows, and a run is 341 clocks
+(13.65 us). Its time limit is 110 minutes of wall time a corner. The table
+below gives its runs in the whole `.ci/run` of commit dd4116d, on a clean
+clone with eight cores, with the extracted core and the schematic readout
+and adder. CI prints each run's CPU and wall minutes.
 
-| Corner | CPU minutes | Every phase started by |
-|---|---|---|
-| tt | 69.4 | 0.479 us |
-| slow_cold | 65.2 | 0.601 us |
-| fast_hot | 74.4 | 0.339 us |
+| Corner | CPU minutes | Wall minutes | Limit | Started, minutes into CI | Every phase started by |
+|---|---|---|---|---|---|
+| tt | 69.8 | 69.8 | 110 | 13.7 | 0.479 us |
+| slow_cold | 66.6 | 66.7 | 110 | 14.0 | 0.601 us |
+| fast_hot | 75.7 | 75.7 | 110 | 14.2 | 0.339 us |
 
-CI runs both sign-off configurations side by side. The steps runs started
-about 13 minutes in, after the tune and startup runs had been handed out,
-and the faults check of signoff/ermo.toml reruns tune on its patched copy
-after them. The whole `.ci/run` took 95 minutes (5,673 s) and ended with exit
-status 0. signoff/ermo_vco.toml gave SIGNOFF PASS, and signoff/ermo.toml
-SIGNOFF OPEN with 12 of 23 rows met and every failing row on the pending
-list. This is over the 90 minutes aimed at, because the three steps runs
-alone take 65 to 75 CPU minutes each. In the same run the tune bench with
-its 10 mismatch samples at tt read 0.109 to 0.139% and 6.67 to 6.70 MHz, and
-startup with 10 samples 0.9994 to 1.0049, on the extracted core.
+CI runs both sign-off configurations side by side, signoff/ermo.toml with
+every core but one and signoff/ermo_vco.toml with the last. signoff starts
+the runs in the order of the rows, so the steps runs wait behind the 13 tune
+and 13 startup runs, and the faults check reruns tune at every corner on
+its patched copy after them. The table below gives the times of that run.
+
+| Step | Minutes into CI |
+|---|---|
+| Tools, unit tests and layout done | 0.3 |
+| Steps runs start | 13.7 to 14.2 |
+| signoff/ermo_vco.toml ends, SIGNOFF PASS | 21.7 |
+| Last steps run (fast_hot) ends, spec done | 90.0 |
+| Faults check done (7.5 minutes), SIGNOFF OPEN | 97.4 |
+
+The whole `.ci/run` took 97.4 minutes (5,845 s) and ended with exit status
+0, over the 90 minutes aimed at. Its processes used 395.7 CPU minutes in
+all (user and system time that `.ci/run` prints), which puts a two-core
+machine past the 120-minute CI limit. signoff/ermo_vco.toml gave SIGNOFF
+PASS, and signoff/ermo.toml SIGNOFF OPEN with 15 of 26 rows met and every
+failing row on the pending list. In the same run the tune bench with its 10
+mismatch samples at tt read 0.109 to 0.139% and 6.67 to 6.70 MHz, startup
+with 10 samples 0.9994 to 1.0049, and every mode ratio of the modes bench
+1.0016 to 1.0031, on the extracted core. The readout bench counted all 27
+clocks right at every corner, in 4.3 to 4.4 CPU minutes a run.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
