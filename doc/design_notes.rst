@@ -683,12 +683,13 @@ started tune runs every time (first tune at slow_cold with -j 1, and with
 -j 7 the three corners and the first four mismatch samples). A copy of the
 configuration with a project row on steps placed before every other project
 row started tune first as well. The runs follow the rows, and the locked
-tune rows come first, so the steps runs wait behind 13 tune runs and three
-startup runs.
+tune rows come first. Each bench's runs, mismatch samples included, go out
+together, so in the CI run below the steps runs waited behind 13 tune runs
+and 13 startup runs.
 
-The main configuration now takes every core but one, which lets the steps
-runs start after two rounds of tune runs, and the drawn core's
-configuration takes the last core for its DRC, LVS and three tune runs.
+The main configuration now takes every core but one, to clear the runs
+ahead of steps sooner, and the drawn core's configuration takes the last
+core for its DRC, LVS and three tune runs.
 The first steps window opens after a 1 us start limit in place of 2 us,
 since every phase had started by 0.60 us at every corner on the extracted
 core. A steps run at tt with that limit (``signoff sim signoff/ermo.toml

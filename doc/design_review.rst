@@ -232,8 +232,9 @@ the pending list with them.
      - Listing steps first does not move it, because signoff starts the
        runs in the order of the rows, and the locked tune rows come first.
        The main configuration therefore takes every core but one and the
-       drawn core's configuration the last, so that the steps runs start
-       after two rounds of tune runs and nothing shares a core. The first
+       drawn core's configuration the last, so that the 26 tune and
+       startup runs ahead of steps clear sooner and nothing shares a
+       core. The first
        window opens after a 1 us start limit, and three clocks in place of
        ten separate the windows, so a run is 341 clocks in place of 380.
        The limit is 110 minutes of wall time, and each steps run prints
