@@ -7,7 +7,7 @@ CONFIG  = signoff/ermo.toml
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test sim tune startup modes readout steps signoff crossings layout plot clean
+.PHONY: setup test sim tune startup modes readout steps model cic reset logic flow signoff crossings layout plot curves clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -15,11 +15,18 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# main job: the whole modulator at one corner
-sim: steps
+# main job: the model at one corner, its figures and its SNDR and spectrum plots
+sim: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/sim
+	$(PYTHON) -m ermo.plots --model build/sim/spec/model/$(CORNER) --out build/sim
 
-tune startup modes readout steps: layout
+# steps is the whole modulator on transistors, over an hour a corner
+tune startup modes readout steps model: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# decimator, logic only
+cic reset logic flow:
+	signoff sim $(CONFIG) $@ --corner tt
 
 signoff: layout
 	signoff run $(CONFIG)
@@ -36,6 +43,14 @@ build/layout/ermo_vco.gds: layout/ermo_vco.tcl layout/finish.py
 # layout plot for the documents, committed
 plot: build/layout/ermo_vco.gds
 	$(KLAYOUT_PYTHON) layout/finish.py --plot $< doc/ermo_vco_layout.png
+
+# datasheet curves, committed: tune at every corner on both netlists, the model at tt
+curves: layout
+	signoff sim $(CONFIG) tune --corner tt,slow_cold,fast_hot --samples 0 -j 3 --schematic --out build/curves/schematic
+	signoff sim $(CONFIG) tune --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/curves/extracted
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/curves/model
+	$(PYTHON) -m ermo.plots --schematic build/curves/schematic --extracted build/curves/extracted \
+	  --model build/curves/model/spec/model/tt --out doc
 
 # crossings of the specification's ranges, run outside CI
 crossings: layout

@@ -717,6 +717,30 @@ against 4.3 to 4.9 in the CI run of the first schedule, so the host
 decides as much as the schedule. The runs ahead of steps and the faults
 check make up 21 of the 97 minutes, and they are where the next cut lies.
 
+Three changes then took those 21 minutes down to 9. The project row
+startup_mode_mismatch reads a bench of its own (startup_samples, the same
+deck), which signoff queues behind steps, so only the 13 tune and 3 startup
+runs go ahead of it. The main configuration takes every core, and the drawn
+core's configuration runs under nice 19 with three slots, so its runs take
+only the cores that the steps runs leave idle. The restorer rows
+(restored_half_period and restorer_delay) judge the core alone and moved to
+signoff/ermo_vco.toml with their planted fault (inverted_restorer), so the
+main configuration has no fault to rerun after its last steps run. A run of
+``signoff run signoff/ermo_vco.toml -j 3`` with the moved rows and fault
+passed, the fault caught by restorer_delay at every corner.
+
+The whole .ci/run of commit 8ef4dae on a clean clone with eight cores took
+82.9 minutes (4,976 s) and 377.0 CPU minutes. The steps runs started 8.2 to
+9.3 minutes in and took 70.6, 65.3 and 73.5 CPU minutes at tt, slow_cold and
+fast_hot, with the same counts as before. signoff/ermo_vco.toml ended with
+SIGNOFF PASS 47.0 minutes in, its nice-19 tune runs having waited behind the
+main configuration's runs. A first start of that run shared the machine
+with model bench runs made while the model was being written. Linux puts each session's processes into
+a group of its own and shares the cores between groups before it reads
+their nice values, so the tune runs ahead of steps took 9.5 minutes in
+place of 5.4. That run was stopped and started again with the other
+sessions' runs set to the lowest group priority.
+
 5. Drawn core
 =============
 
@@ -901,3 +925,137 @@ The passives crossings run at 27 C, ss with 1.08 V and ff with 1.32 V. The
 tightest figures are the nonlinearity at ff and -40 C, 0.043 inside the
 specification's 0.5%, and the restorer delay at ss and 85 C, 1.07 ns inside
 the project row's 10 ns.
+
+7. Model and decimator
+======================
+
+7.1 Ring model
+--------------
+
+ermo_ring_model (rtl/ermo_ring_model.sv) keeps the ring phase in cycles.
+Once per clock it advances by P(vin) / fs plus a white frequency noise,
+whose one-sided density S_f gives a phase step of variance S_f / (2 fs)
+cycles squared. Phase k rises where the ring phase passes k/22 plus its
+rising offset and falls half a cycle later plus its falling offset, and the
+readout samples every phase at the clock, compares each sample with the one
+before and sums the changes modulo 16, as the flip-flops, XORs and adder do.
+The first versions in Icarus spent about 200 us a clock in loops, system
+calls and four-state vectors. The model now keeps the phase as a 64-bit
+fraction and draws its noise from a seeded table of normal values, and a
+channel with the decimator costs about 20 us a clock.
+
+The model bench (ermo/model.py) runs the tune deck on the core itself, fits
+the fifth-order polynomial to its 17 levels and takes the 22 edge offsets
+from the restored phases of the same sweep, so a sampled run carries the
+ring's mismatch into the model. The frequency of each level is taken from
+all 22 edge streams together (ermo/tune.py, phase_frequency), because the
+tune bench's own measurement needs two edges of each phase in a window and
+rejects a ring as slow as the planted feed fault's at slow_cold. At tt the
+two agree within 0.03%.
+
+7.2 Frequency-noise estimate
+----------------------------
+
+ngspice has no periodic noise analysis, so S_f is an estimate from .noise of
+one delay cell (benches/noise.sp, KLU off, since KLU breaks .noise). The
+cell is held at its crossing by eight self-biased cells with every input tied
+to both outputs, which sit at their own trip point (0.285 V at tt) and draw
+the rest of the ring current through the feed, and it drives its next stage,
+the skip inputs of the stage after and a restorer. The differential output
+noise (0.233 mV rms at tt) over the ring's differential slew at the crossing
+gives the edge jitter, 22 edges make the period jitter, and S_f = 2 f^3
+sigma_T^2. The rppd feed resistors make noise in that run. They give 9.3% of
+the single-ended output noise power at tt, and about 1e-11 of the
+differential power, where they cancel by symmetry. ngspice prints a wrong
+total for each OSDI device, so only the named noise sources are summed.
+
+7.3 Model results
+-----------------
+
+The table below gives the model bench at each corner (``signoff sim
+signoff/ermo.toml model --corner CORNER --samples 0``, one run a corner
+beside CI's last steps runs, extracted ermo_vco, .noise on the schematic
+cell). CPU time is the sweep plus Icarus, and the
+.noise run takes under a second.
+
+=========== ========= ========= ========= ============= ========= ========== =========
+Corner      Peak SNDR DR 512    DR 256    S_f, estimate Offset    Gain       CPU
+            (dB)      (dB)      (dB)      (Hz^2/Hz)     (counts)  (counts/V) (s)
+=========== ========= ========= ========= ============= ========= ========== =========
+tt          72.81     90.83     86.88     0.0554        4.121     8.883      381 + 330
+slow_cold   52.41     90.30     82.13     0.0355        2.992     7.965      359 + 293
+fast_hot    79.72     88.09     83.69     0.146         5.535     10.42      435 + 317
+=========== ========= ========= ========= ============= ========= ========== =========
+
+At these noise levels the dynamic range is set by quantization, and peak
+SNDR by the tuning nonlinearity. At slow_cold, whose curve bows 0.36% of
+span, the best of the five amplitudes is -12 dBFS at 52.4 dB and a -0.5 dBFS
+tone reads about 44.5 dB, so the stretch row of 56 dB is missed there. A run
+costs 11 to 12.5 CPU minutes, against the 5 that the plan gave it, and the
+OSR 256 curve points take about 100 s of that.
+
+7.4 Feed-width fault
+--------------------
+
+The planned fault leaves the feed segments at the kit's default rppd width
+of 0.5 um, which quadruples Rtop and Rbot. Before the patch was committed its
+shift of the dynamic range at OSR 512 was estimated at 7.1 to 8.8 dB, against
+margins of 16.8, 16.3 and 14.1 dB at
+tt, slow_cold and fast_hot. Model runs on a patched copy, one a corner, read
+79.68, 84.54 and 79.85 dB, shifts of 11.2, 6.0 and 8.2 dB (the slow_cold run
+was stopped before its OSR 256 part). The fault therefore never
+fails dynamic_range_512, and the pending list holds that aim as a listed
+miss. The quartered current leaves the curve less straight, so the peak SNDR
+falls to 48.13, 48.58 and 46.04 dB, below the 48 dB limit at fast_hot. The
+fault is held there, by a sndr_peak row in signoff/ermo_vco.toml, whose runs
+take the cores that the steps runs leave idle instead of adding a model run
+after the main configuration's last row.
+
+7.5 Decimator and flow
+----------------------
+
+ermo_cic (rtl/ermo_cic.sv) and its Python reference (ermo/cic.py) follow the
+same rules bit for bit. The clock on which osr_sel changes counts as the
+first clock of the new word, so the first valid word comes 4R - 1 clocks
+after reset or after a change. The cic bench compares 2242 words of seeded
+random counts and of constant counts 0, 11 and 15 at both ratios, with no
+mismatch. The planted comb-delay patch gives 2262 mismatches there. The
+flow bench (ermo/flow.py with flow/) takes ermo_cic through the stock flow
+with both corners and a 5% derate in 4.7 minutes on two cores: setup slack
+29.54 ns (slow), hold slack 0.174 ns (fast), no router violation, 2211
+cells. The timer of this OpenROAD gives no per-corner worst slack, so a
+report hook (flow/corner_slack.tcl) writes each corner's, and the bench
+checks their minimum against the flow's own final metrics.
+
+7.6 Model against transistors
+-----------------------------
+
+The steps bench now starts the tune deck on the core as a second ngspice
+process beside its transient, one thread each, so the sweep adds no wall time
+to the longest run of the sign-off. After the transient, it fits the model's
+polynomial and edge offsets to that sweep and runs the noiseless model on
+each level for 101 clocks, started from the ring phase that the restored
+phases of the transistor record give one clock before the window. The first
+count holds the reset state and is dropped. The largest difference of the
+three mean counts over the transistor span is model_error_pct. Run on the
+steps records of the CI run of 8ef4dae, with the sweeps of the model bench
+runs of section 7.3, this code read 0.28, 0.00 and 0.24% at tt, slow_cold
+and fast_hot (model means 5.90 / 4.12 / 2.34, 4.57 / 3.00 / 1.39 and 7.61 /
+5.54 / 3.44 against transistor means 5.90 / 4.12 / 2.35, 4.57 / 3.00 / 1.39
+and 7.61 / 5.54 / 3.45). One count in a 100-clock window is 0.01, so these
+figures are one count or none.
+
+7.7 Run order with the model
+----------------------------
+
+The model runs of the main configuration (three corners and the six samples
+of dynamic_range_512_mismatch) and the decimator benches follow the steps
+rows, so they take the cores that the steps runs leave free. A fault aimed at
+a model row of the main configuration would rerun the model bench after the
+last steps run, about 13 more minutes. The feed-width fault is therefore held
+by the sndr_peak row of signoff/ermo_vco.toml, which also runs the model
+bench, and that configuration takes five slots at the lowest priority. Its
+benches have 90-minute limits, because a run that starts while the main
+configuration holds every core waits for one. A run of ``signoff run
+signoff/ermo_vco.toml -j 3`` with the model bench passed spec (five rows) in
+20 minutes beside CI's last steps runs.

@@ -43,8 +43,13 @@ stands in the pending list until it exists.
      - The fault aimed at a model figure leaves the feed segments at the
        kit's default rppd width, which quadruples both resistors. Its shift
        is computed against the worst corner's margin before it is committed.
-     - Faults check of the models configuration. Not built yet, because the
-       model and the dynamic-range rows come with the model.
+     - The patch tests/faults/feed_width.patch. Its shift of the dynamic
+       range at OSR 512 was computed at 7.1 to 8.8 dB and measured at 6.0
+       to 11.2 dB, inside the worst corner's margin of 14.1 dB (fast_hot),
+       so dynamic_range_512 never fails and the pending list holds it as a
+       listed miss. It takes the model's peak SNDR to 46.0 dB at fast_hot,
+       and the faults check of signoff/ermo_vco.toml holds it there (design
+       notes, section 7.4).
    * - 2
      - A signed 31-bit decimator word overflows above a count of 8, while the
        ring may run at a count of 9.7, so a full-scale tone at fast_hot
@@ -52,8 +57,10 @@ stands in the pending list until it exists.
      - Breaks the model rows at fast_hot
      - Count, registers and output are unsigned with modular wrap, and the
        output is zero-extended.
-     - The cic bench with constant counts of 0, 11 and 15 at both ratios. Not
-       built yet (decimator).
+     - The cic bench (row decimator_bit_exact), which feeds constant counts
+       of 0, 11 and 15 at both ratios and expects n x 2^27 in every valid
+       word, and the unit tests test_steady_count_gives_one_full_scale and
+       test_count_of_eleven_reads_above_signed_range.
    * - 3
      - The first steps window opened 0.4 us after power-up, so a ring that
        starts at 1 us reads 11% of span low.
@@ -70,16 +77,19 @@ stands in the pending list until it exists.
      - Breaks model agreement at low-span corners
      - The model starts each window from the transistor run's ring phase at
        the window's first clock.
-     - A unit test with a synthetic ring 0.5% off at 20 start phases. Not
-       built yet (model).
+     - The unit test test_ring_half_percent_off (a synthetic ring 0.5% off
+       at 20 start phases reads 0.32 to 0.64%) and test_equal_rings_agree,
+       and test_model_half_percent_off_reads_half_percent on the model in
+       Icarus.
    * - 5
      - At OSR 256 the Blackman-Harris window leaks the 4.4-count DC into
        bin 3, which swamps a -60 dBFS tone and reads 25 dB of dynamic range.
      - Breaks dynamic_range_256 at every corner
      - The record mean is subtracted before the window, and bins 0 to 3 and
        the tone's bins plus and minus 3 are excluded by count at both ratios.
-     - A spectrum unit test at both bin widths. Not built yet (spectrum
-       code).
+     - The unit test test_small_tone_beside_large_dc, a -60 dBFS tone on
+       4.4 counts of DC plus white noise of known power at both ratios,
+       which reads its true SNDR within 0.2 dB.
    * - 6
      - The whole-modulator run at fast_hot makes 7.3 restored toggles a
        clock and outgrows the default 30-minute limit of a run.
@@ -130,8 +140,9 @@ stands in the pending list until it exists.
      - Passes dynamic_range_256 and the SNDR stretch row falsely
      - Each FFT bin is divided by the CIC's magnitude response at its
        frequency before signal, noise and distortion are summed.
-     - A unit test with two equal tones at 11 and 22 kHz passed through the
-       CIC, which must read equal. Not built yet (spectrum code).
+     - The unit test test_equal_tones_read_equal, two equal tones at 11 and
+       22 kHz passed through a bit-true third-order CIC, which read equal
+       within 0.1 dB at both ratios.
 
 3. Review of the first circuit
 ==============================
@@ -239,9 +250,16 @@ the pending list with them.
        ten separate the windows, so a run is 341 clocks in place of 380.
        The limit is 110 minutes of wall time, and each steps run prints
        its CPU and wall minutes, which .ci/run lists. The whole .ci/run
-       then took 97.4 minutes, still over the 90 aimed at.
+       then took 97.4 minutes, still over the 90 aimed at. The sampled
+       startup runs then moved behind steps under a bench name of their
+       own, the main configuration took every core and the drawn core's
+       configuration the idle ones at the lowest priority, and the restorer
+       rows and their fault moved to the drawn core's configuration, so the
+       steps runs start 8 to 9 minutes in and no rerun follows them. The
+       whole .ci/run of 8ef4dae took 82.9 minutes.
      - The CI time table in the README, with the CPU and wall minutes of
-       each steps run. The design notes, section 4.6. Open: the CI time.
+       each steps run. The design notes, section 4.6. The model and
+       decimator runs are not in that CI run.
    * - 18
      - On two cores one slot runs two steps runs back to back, past the
        120-minute CI limit.
@@ -272,7 +290,10 @@ the pending list with them.
      - The model would ignore mismatch
      - The model bench measures the edge offsets in its own sweep, and a
        sampled model row draws the mismatch at every corner.
-     - Not built yet (model).
+     - Project row dynamic_range_512_mismatch (two samples at each
+       corner), the edge offsets taken by ermo/tune.py's edge_offsets in
+       the model bench's own sweep, and the unit test
+       test_edge_offsets_move_counts_by_hand.
    * - 22
      - Ten mismatch samples of the restorer testbench spread the delay from
        7.72 to 13.50 ns at slow_cold, against a 10 ns project row with no
@@ -281,14 +302,14 @@ the pending list with them.
      - Tune with ten mismatch samples at slow_cold on the extracted core:
        restorer delay 6.94 to 9.76 ns, duty cycle 49.2 to 51.8%, every
        tuning row met.
-     - The design notes, section 5.6. The datasheet is not written yet.
+     - The design notes, section 5.6, and the datasheet, section 8.
    * - 23
      - The delay cell has two skip inverters beside the two main and two
        auxiliary inverters that the specification names.
      - Departure from the specification
      - Stated as a departure with its reason and evidence.
-     - The pending row delay_cell_skip_inverters, and the design notes,
-       section 2.5. The datasheet is not written yet.
+     - The pending row delay_cell_skip_inverters, the design notes,
+       section 2.5, and the datasheet, section 8.
    * - 24
      - The ring draws about 120 uA from the input at 1.0 V, so the 100 ohm
        source costs about 1.2% of gain, and the extraction holds no gate
@@ -296,14 +317,18 @@ the pending list with them.
      - A user sizing the driver lacks the figure
      - The datasheet's pin table gives the input current and resistance,
        and its layout section states that extraction is capacitance only.
-     - Not built yet (datasheet).
+     - The datasheet, section 2.1 (input current and resistance at both
+       ends of the range at every corner, which the tune bench prints) and
+       section 7.
    * - 25
      - ``make sim`` runs steps for over an hour, prints no converter figure
        and fails on the model row that has no value yet.
      - Misleading main job
      - Once the model exists, ``make sim`` runs the model bench and
        ``make steps`` keeps the transistor run.
-     - Not built yet (model).
+     - The Makefile's sim target, which runs the model bench at one corner
+       in about 13 CPU minutes, prints its figures and draws the SNDR and
+       spectrum plots, and the README's set-up commands.
    * - 26
      - The README described the first delay cell, and the design notes
        called the 10 ns restorer row the specification's.

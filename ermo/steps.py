@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import model
+from .tuning import agreement_pct
 from .waveform import RecordError, crossings, read_record, supply
 
 # ----------------------------------------------------------------------------
@@ -269,39 +271,145 @@ def results(record, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Model on the same levels
+# ----------------------------------------------------------------------------
+# The model starts each window from the transistor ring's phase at the clock
+# before it, so that both means share one quantization and only a frequency
+# error remains between them.
+
+def ring_phase(record, moment, frequency, rise, fall, threshold):
+    """Ring phase in cycles at moment, from the restored phases' last edges before it.
+
+    The latest edge of all fixes the phase, advanced by the time since it, and
+    the result is held short of the next edge position, so that the model's
+    levels at moment are those of the record.
+    """
+    time = record["time"]
+    positions = np.concatenate([np.arange(PHASES) / 22 + rise, 0.5 + np.arange(PHASES) / 22 + fall]) % 1.0
+    latest, position = -np.inf, None
+    for index, name in enumerate(RESTORED):
+        found = False
+        for edge, place in (("rise", positions[index]), ("fall", positions[PHASES + index])):
+            edges = crossings(time, record[name], threshold, edge)
+            edges = edges[edges <= moment]
+            if len(edges):
+                found = True
+                if edges[-1] > latest:
+                    latest, position = edges[-1], place
+        if not found:
+            raise RecordError(f"{name} has no edge before {moment * 1e6:.3f} us")
+    ahead = (positions - position) % 1.0
+    room = np.min(ahead[ahead > 1e-9])
+    return (position + min((moment - latest) * frequency, room * (1 - 1e-6))) % 1.0
+
+
+def model_counts(folder, root, sweep, level, start, clocks, name):
+    """Counts of the noiseless model at one input level from a given ring phase."""
+    parameters = folder / f"{name}.txt"
+    model.write_parameters(parameters, sweep["poly"], sweep["rise"], sweep["fall"], 0.0, start=start)
+    stimulus = folder / f"{name}_stimulus.txt"
+    stimulus.write_text(f"0 {level:.6f} 0 0 0\n")
+    program = model.compile_bench(folder, root, 1)
+    model.run_bench(folder, program, [f"+model={parameters}", f"+stimulus={stimulus}",
+                                      f"+counts={name}_counts.txt", f"+clocks={clocks}"], name)
+    lines = (folder / f"{name}_counts.txt").read_text().split()
+    if len(lines) != clocks:
+        raise RecordError(f"the model wrote {len(lines)} counts, not {clocks}")
+    return [int(value) for value in lines]
+
+
+def model_means(record, vdd, first_clock, sweep, folder, root):
+    """Mean model count of each window, started from the record's ring phase.
+
+    The model's first count holds its reset state, and each later count
+    compares two samples as the readout does, so the run starts one clock
+    before the window and its first count is dropped.
+    """
+    means = {}
+    for level, first, last in windows(first_clock):
+        frequency = float(np.polyval(sweep["poly"], level))
+        start = ring_phase(record, edge(first - 1), frequency, sweep["rise"], sweep["fall"], vdd / 2)
+        counts = model_counts(folder, root, sweep, level, start, last - first + 1, f"model_{level:g}v")
+        means[level] = float(np.mean(counts[1:]))
+    return means
+
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
-def simulate(folder, name="steps"):
-    """Runs NAME.sp in folder and returns the CPU and wall seconds that ngspice used."""
+def start(folder, name="steps"):
+    """Starts ngspice on NAME.sp in folder and returns the process and its start time."""
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return process, monotonic()
+
+
+def finish(folder, run, name="steps"):
+    """Waits for a run of start() and returns the CPU and wall seconds that it used.
+
+    os.wait4 gives the CPU time of this one process, so that runs side by side
+    are timed apart.
+    """
+    process, started = run
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    used, waited = usage.ru_utime + usage.ru_stime, monotonic() - started
     log_path = folder / f"{name}.log"
-    began, started = sum(os.times()[2:4]), monotonic()
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    used, waited = sum(os.times()[2:4]) - began, monotonic() - started
     text = log_path.read_text(errors="replace")
     trouble = re.findall(r"(?im)^.*(?:error|timestep too small|aborted).*$", text)
-    if done.returncode != 0 or trouble:
-        raise RecordError(f"ngspice failed ({done.returncode}): {trouble[:2]}, see {log_path}")
+    if process.returncode != 0 or trouble:
+        raise RecordError(f"ngspice failed ({process.returncode}): {trouble[:2]}, see {log_path}")
     return used, waited
 
 
+def simulate(folder, name="steps"):
+    """Runs NAME.sp in folder and returns the CPU and wall seconds that ngspice used."""
+    return finish(folder, start(folder, name), name)
+
+
+def stop(run):
+    """Ends a run of start() that is still going, after a failure beside it."""
+    if run is not None and run[0].poll() is None:
+        run[0].kill()
+        run[0].wait()
+
+
+def bench_inputs():
+    """Supply, corner header and netlist that signoff gives a command bench."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise RecordError(f"{error.args[0]} is not set") from None
+    return supply(), header, netlist
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     root = Path.cwd()
     try:
-        vdd = supply()
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except (RecordError, KeyError) as error:
+        vdd, header, netlist = bench_inputs()
+    except RecordError as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1
 
+    # The model's tune sweep runs beside the transient, so that it adds no
+    # wall time to the longest run of the sign-off.
     (folder / "steps.sp").write_text(deck(header, netlist, root))
+    sweep_run = None
     try:
+        sweep_run = model.start_sweep(folder, header, netlist, root)
         used, waited = simulate(folder)
+        sweep_used, _ = finish(folder, sweep_run, "tune")
+        sweep_run = None
         record = read_record(folder / "steps.dat", COLUMNS)
         figures, samples, first_clock = results(record, vdd)
-    except RecordError as error:
+        sweep = model.sweep_results(folder, vdd)
+        means = model_means(record, vdd, first_clock, sweep, folder, root)
+        transistor = [figures[f"count_{level:.1f}".replace(".", "v")] for level in LEVELS]
+        figures["model_error_pct"] = agreement_pct(transistor, [means[level] for level in LEVELS])
+    except (RecordError, ValueError) as error:
+        stop(sweep_run)
         print(f"steps: {error}", file=sys.stderr)
         return 1
 
@@ -310,6 +418,8 @@ def main():
         for (level, first, _), values in zip(windows(first_clock), samples.values()):
             out.writelines(f"{level},{first + index},{value}\n" for index, value in enumerate(values))
     print(f"steps: ngspice used {used / 60:.1f} CPU minutes in {waited / 60:.1f} minutes")
+    print(f"steps: the model's tune sweep used {sweep_used / 60:.1f} CPU minutes beside it")
+    print("steps: model means " + ", ".join(f"{means[level]:.4f} at {level:g} V" for level in LEVELS))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -26,6 +26,7 @@ FLOOR_HZ = 1.2e6
 FLOOR_HZ_PER_V = 7.0e6
 EDGES_PER_PHASE = 2
 PHASES = [f"ph{index}" for index in range(11)]
+SOURCE_OHMS = 100.0
 RING = ["p0", "n0"]
 
 
@@ -113,12 +114,23 @@ def duty_cycles(record, start, stop, threshold):
     return duties
 
 
+def input_current(record, level, start, stop):
+    """Mean current that the ring draws from the source in a window, from the drop across Rsrc."""
+    inside = (record["time"] >= start) & (record["time"] <= stop)
+    time, vin = record["time"][inside], record["v(vin)"][inside]
+    if len(time) < 2:
+        raise RecordError(f"no input samples between {start:.3g} and {stop:.3g} s")
+    mean = np.sum(0.5 * (vin[1:] + vin[:-1]) * np.diff(time)) / (time[-1] - time[0])
+    return (level - mean) / SOURCE_OHMS
+
+
 def measure(record, threshold):
-    table, delays, duties = [], [], []
+    table, delays, duties, currents = [], [], [], {}
     for level, start, stop in windows():
         seen = np.mean(record["v(vin)"][(record["time"] >= start) & (record["time"] < stop)])
         if abs(seen - level) > 0.03:
             raise RecordError(f"input reads {seen:.3f} V in the window meant for {level:.3f} V")
+        currents[level] = input_current(record, level, start, stop)
         table.append((level, frequency(record, start, stop, threshold)))
         delays += restorer_delays(record, start, stop, threshold)
         duties += duty_cycles(record, start, stop, threshold)
@@ -134,8 +146,79 @@ def measure(record, threshold):
         "restorer_delay_ns": max(delays) * 1e9,
         "duty_min_pct": min(duties),
         "duty_max_pct": max(duties),
+        "input_current_0v6_ua": currents[LEVELS[0]] * 1e6,
+        "input_current_1v0_ua": currents[LEVELS[-1]] * 1e6,
     }
     return figures, table
+
+
+# ----------------------------------------------------------------------------
+# Edge offsets for the model
+# ----------------------------------------------------------------------------
+# Offsets larger than this mean a phase out of order, not mismatch.
+OFFSET_LIMIT = 0.1
+
+
+def circular_mean(cycles):
+    """Mean of positions in cycles on the unit circle, in -0.5 to 0.5."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(cycles))))
+    return angle / (2 * np.pi)
+
+
+def window_offsets(record, start, stop, threshold):
+    """Rising and falling offsets of each restored phase in one window, in cycles.
+
+    Phase k ideally rises k/22 of a period after phase 0 and falls half a
+    period after that. The offsets are taken against that spacing, with the
+    mean rising offset as the origin.
+    """
+    ring = phase_frequency(record, start, stop, threshold)
+    rising, falling = [], []
+    for index, phase in enumerate(PHASES):
+        for edge, found in (("rise", rising), ("fall", falling)):
+            edges = within(crossings(record["time"], record[column(phase)], threshold, edge), start, stop)
+            ideal = index / 22 + (0.5 if edge == "fall" else 0.0)
+            found.append(circular_mean((edges - start) * ring - ideal))
+    origin = circular_mean(rising)
+    rising = (np.array(rising) - origin + 0.5) % 1.0 - 0.5
+    falling = (np.array(falling) - origin + 0.5) % 1.0 - 0.5
+    return rising, falling
+
+
+def edge_offsets(record, threshold):
+    """(rising, falling) offsets of the 11 phases, averaged over every window."""
+    found = [window_offsets(record, start, stop, threshold) for _, start, stop in windows()]
+    rising = np.mean([pair[0] for pair in found], axis=0)
+    falling = np.mean([pair[1] for pair in found], axis=0)
+    worst = max(np.max(np.abs(rising)), np.max(np.abs(falling)))
+    if worst > OFFSET_LIMIT:
+        raise RecordError(f"an edge lies {worst:.3f} cycles from its place, so the phases are out of order")
+    return rising, falling
+
+
+def phase_frequency(record, start, stop, threshold):
+    """Ring frequency from the edges of all restored phases together.
+
+    Successive edges of the ring lie 1/22 of a period apart, so the ring
+    phase can be followed from edge to edge and fitted against time. It
+    needs only a few edges, where frequency() needs two of each kind.
+    """
+    times, places = [], []
+    for index, phase in enumerate(PHASES):
+        for edge, half in (("rise", 0.0), ("fall", 0.5)):
+            edges = within(crossings(record["time"], record[column(phase)], threshold, edge), start, stop)
+            times += list(edges)
+            places += [index / 22 + half] * len(edges)
+    if len(times) < 23:
+        raise RecordError(f"{len(times)} edges between {start:.3g} and {stop:.3g} s, fewer than a period")
+    order = np.argsort(times)
+    times, places = np.asarray(times)[order], np.asarray(places)[order]
+    steps = (np.diff(places) + 0.5) % 1.0 - 0.5
+    if np.any(np.abs(steps - 1 / 22) > 0.5 / 22):
+        raise RecordError(f"the restored edges between {start:.3g} and {stop:.3g} s are out of ring order")
+    cycles = places[0] + np.concatenate([[0.0], np.cumsum(steps)])
+    slope, _ = np.polyfit(times, cycles, 1)
+    return slope
 
 
 def main():

@@ -60,3 +60,20 @@ def worst(figures, sense):
     sign = -1.0 if sense == "max" else 1.0
     corner = min(figures, key=lambda name: (sign * figures[name], name))
     return corner, figures[corner]
+
+
+def agreement_pct(transistor_means, model_means):
+    """Largest gap between model and transistor mean counts, in percent of the transistor span.
+
+    Both lists hold the means at 1.0, 0.8 and 0.6 V, in that order, and the
+    span is the transistor mean at 1.0 V less that at 0.6 V.
+    """
+    transistor, model = np.asarray(transistor_means, float), np.asarray(model_means, float)
+    if transistor.shape != (3,) or model.shape != (3,):
+        raise ValueError("agreement needs three mean counts from each run, at 1.0, 0.8 and 0.6 V")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise ValueError("a mean count is not finite")
+    span = transistor[0] - transistor[2]
+    if span <= 0:
+        raise ValueError(f"the transistor span is {span:.4g} counts, so the levels are missing or out of order")
+    return 100.0 * np.max(np.abs(model - transistor)) / span

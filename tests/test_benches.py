@@ -92,6 +92,16 @@ def test_tune_reads_known_curve(bowed):
     assert 49.0 < figures["duty_min_pct"] <= figures["duty_max_pct"] < 51.0
 
 
+def test_tune_reads_input_current(bowed):
+    # 12 mV across the 100 ohm source at 0.6 V and 5 mV at 1.0 V
+    _, record = bowed
+    drop = np.where(record["v(vin)"] < 0.61, 0.012, 0.005)
+    loaded = dict(record, **{"v(vin)": record["v(vin)"] - drop})
+    figures, _ = tune.measure(loaded, VDD / 2)
+    assert figures["input_current_0v6_ua"] == pytest.approx(120.0, rel=1e-3)
+    assert figures["input_current_1v0_ua"] == pytest.approx(50.0, rel=1e-3)
+
+
 def test_tune_sees_a_short_duty():
     curve, frequency_of = schedule(bow=0.0)
     record = with_input(ring_record(frequency_of, tune.windows()[-1][2], duty=0.44))

@@ -1,0 +1,80 @@
+// ============================================================================
+// reset_tb.sv  ermo_cic reset from unknown inputs
+// ============================================================================
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        osr_sel = 1'bx;
+    logic [3:0]  count = 4'bx;
+    logic [31:0] data;
+    logic        valid;
+
+    // clock period (ns), then schedule in clocks
+    localparam real PERIOD = 40.0;
+    localparam int  HELD = 5, CLOCKS = 8000, CHANGE = 3077, MIDWAY = 5000;
+
+    integer clock, unknown, sampled, words;
+
+    ermo_cic dut (.*);
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+    // Inputs stay unknown while reset is asserted, and the first reset comes
+    // before any clock edge. A second reset midway runs with the clock and
+    // with osr_sel high, so both its release and a ratio change are seen.
+    initial begin
+        unknown = 0;
+        sampled = 0;
+        words = 0;
+        repeat (HELD) @(posedge clk);
+        @(negedge clk);
+        rst_n = 1'b1;
+        osr_sel = 1'b0;
+        for (clock = 0; clock < CLOCKS; clock = clock + 1) begin
+            count = 4'($urandom_range(15));
+            if (clock == CHANGE)
+                osr_sel = 1'b1;
+            if (clock == MIDWAY) begin
+                rst_n = 1'b0;
+                count = 4'bx;
+                repeat (HELD) @(negedge clk);
+                rst_n = 1'b1;
+                count = 4'($urandom_range(15));
+            end
+            @(posedge clk);
+            #1;
+            check();
+            @(negedge clk);
+        end
+
+        $display("reset_tb: %0d clocks sampled, %0d valid words", sampled, words);
+        if (words == 0) begin
+            $display("reset_tb: no valid word, so the outputs were never exercised");
+            $fatal(1);
+        end
+        $display("unknown_outputs = %0d", unknown);
+        $finish;
+    end
+
+    // ------------------------------------------------------------------------
+    // Check
+    // ------------------------------------------------------------------------
+    task automatic check;
+        integer bit_index;
+        sampled = sampled + 1;
+        for (bit_index = 0; bit_index < 32; bit_index = bit_index + 1)
+            if ($isunknown(data[bit_index]))
+                unknown = unknown + 1;
+        if ($isunknown(valid))
+            unknown = unknown + 1;
+        else if (valid)
+            words = words + 1;
+    endtask
+
+endmodule

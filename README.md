@@ -8,12 +8,14 @@ The resistors set the ring current, so the frequency follows the input nearly
 linearly. A level restorer per stage lifts each floating phase to full rail,
 two kit flip-flops and an XOR per phase detect a transition in each 40 ns
 clock period, and a kit-cell adder sums the 11 bits into a 4-bit count. A
-third-order CIC is to decimate the count by 512 or 256.
+third-order CIC decimates the count by 512 or 256. The datasheet
+(`doc/datasheet.rst`) gives the pins, the operating conditions, every row at
+every corner and the curves.
 
 ```
 vin --Rtop--+ top                        vdd              clk, rst_n         clk, rst_n, osr_sel
             |                             |                    |                     |
-      ermo_ring (11 cells) --p/n x11--> ermo_restorer x11 --ph[10:0]--> ermo_readout --d[10:0]--> ermo_adder --y[3:0]--> ermo_cic (not built)
+      ermo_ring (11 cells) --p/n x11--> ermo_restorer x11 --ph[10:0]--> ermo_readout --d[10:0]--> ermo_adder --y[3:0]--> ermo_cic --> data[31:0], valid
             |
 vss --Rbot--+ bot           (ermo_feed + ermo_ring + 11 ermo_restorer = ermo_vco)
 ```
@@ -23,8 +25,9 @@ vss --Rbot--+ bot           (ermo_feed + ermo_ring + 11 ermo_restorer = ermo_vco
 The table below gives the figures of the current design from ngspice with
 the kit's models. Each corner has a schematic column (sch) and a column for
 the drawn core, extracted with capacitance only (ext), and the bench that
-made each figure is named beside it. No figure comes from the model, which
-is not built yet.
+made each figure is named beside it. The model rows come from the
+real-number model, whose inputs are the extracted core's sweep and the
+schematic delay cell's .noise, and are given in the extracted columns.
 
 | Figure | tt sch | tt ext | slow_cold sch | slow_cold ext | fast_hot sch | fast_hot ext | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -42,6 +45,12 @@ is not built yet.
 | Mean count at 1.0 / 0.8 / 0.6 V | | 5.90 / 4.12 / 2.35 | | 4.57 / 3.00 / 1.39 | | 7.61 / 5.54 / 3.45 | | steps |
 | Count span, whole modulator | | 3.55 | | 3.18 | | 4.16 | at least 3.0 (tt), 2.0 | steps |
 | Power at 1.0 V input (uW) | | 223 | | 168 | | 297 | at most 360 (tt) | steps |
+| Input current at 0.6 / 1.0 V (uA) | 36.8 / 116.4 | 36.9 / 116.5 | 22.6 / 95.4 | 22.7 / 95.6 | 59.0 / 146.0 | 59.0 / 146.0 | | tune |
+| Peak SNDR, OSR 512 (dB), model | | 72.8 | | 52.4 | | 79.7 | at least 48 | model |
+| Dynamic range, OSR 512 (dB), model | | 90.8 | | 90.3 | | 88.1 | at least 74 | model |
+| Dynamic range, OSR 256 (dB), model | | 86.9 | | 82.1 | | 83.7 | at least 64 | model |
+| Frequency noise S_f (Hz^2/Hz), estimate | | 0.055 | | 0.036 | | 0.146 | | model |
+| Model against transistors (% of span) | | 0.28 | | 0.00 | | 0.24 | at most 1.0 | steps |
 
 (a) With the first ring cell; the restorer delay of the present cell was
 not run on the schematic.
@@ -58,7 +67,19 @@ and adder are not drawn, so their bench runs on the schematic. The duty
 cycle was not collected on the schematic of the present cell. The steps
 figures come from the steps runs of the CI run below, on the extracted core
 with the schematic readout and adder. The whole modulator has not been run
-on the schematic of the present ring cell.
+on the schematic of the present ring cell. The input currents come from
+the tune runs of `signoff sim signoff/ermo.toml tune --corner CORNER
+--samples 0`, with and without --schematic, read by the tune bench's
+post-processing from the drop across the 100 ohm source. The model rows come
+from `signoff sim signoff/ermo.toml model --corner CORNER --samples 0`, one
+run a corner (design notes, section 7.3). The model against transistors
+was read by the steps bench's model code, run afterwards on the steps records
+of the CI run below with those runs' sweeps. The decimator's benches gave no
+mismatch in 2242 words against the Python reference (cic), no unknown
+output bit after reset (reset), no failure in the bench around the model
+(logic), and a worst setup slack of 29.54 ns, a worst hold slack of
+0.174 ns and no router violation through the stock flow (flow), each from
+`signoff sim signoff/ermo.toml BENCH` (design notes, section 7.5).
 
 Mismatch was run at tt on the schematic. With its 10 samples the tune bench
 read 0.148 to 0.167% and 7.00 to 7.04 MHz, and startup with 50 samples
@@ -75,40 +96,43 @@ on from the start, gear, KLU and a 0.1 ns maximum step (design notes,
 sections 4.3, 4.4 and 4.6). The first window opens ten clocks after a 1 us
 start limit, three clocks separate the windows, and a run is 341 clocks
 (13.65 us). Its time limit is 110 minutes of wall time a corner. The table
-below gives its runs in the whole `.ci/run` of commit dd4116d, on a clean
+below gives its runs in the whole `.ci/run` of commit 8ef4dae, on a clean
 clone with eight cores, with the extracted core and the schematic readout
 and adder. CI prints each run's CPU and wall minutes.
 
 | Corner | CPU minutes | Wall minutes | Limit | Started, minutes into CI | Every phase started by |
 |---|---|---|---|---|---|
-| tt | 69.8 | 69.8 | 110 | 13.7 | 0.479 us |
-| slow_cold | 66.6 | 66.7 | 110 | 14.0 | 0.601 us |
-| fast_hot | 75.7 | 75.7 | 110 | 14.2 | 0.339 us |
+| tt | 70.6 | 70.8 | 110 | 8.2 | 0.479 us |
+| slow_cold | 65.3 | 65.4 | 110 | 8.4 | 0.601 us |
+| fast_hot | 73.5 | 73.7 | 110 | 9.3 | 0.339 us |
 
-CI runs both sign-off configurations side by side, signoff/ermo.toml with
-every core but one and signoff/ermo_vco.toml with the last. signoff starts
-the runs in the order of the rows, so the steps runs wait behind the 13 tune
-and 13 startup runs, and the faults check reruns tune at every corner on
-its patched copy after them. The table below gives the times of that run.
+CI runs both sign-off configurations side by side. signoff/ermo.toml takes
+every core, and signoff/ermo_vco.toml runs at the lowest priority on the
+cores that the steps runs leave idle. signoff starts the runs in the order
+of the rows, so the steps runs wait behind the 13 tune and 3 startup runs,
+and the sampled startup runs have a bench name of their own that puts them
+behind steps. The restorer rows and their planted fault belong to the
+drawn core's configuration, so no rerun follows the last steps run. The
+table below gives the times of that run.
 
 | Step | Minutes into CI |
 |---|---|
-| Tools, unit tests and layout done | 0.3 |
-| Steps runs start | 13.7 to 14.2 |
-| signoff/ermo_vco.toml ends, SIGNOFF PASS | 21.7 |
-| Last steps run (fast_hot) ends, spec done | 90.0 |
-| Faults check done (7.5 minutes), SIGNOFF OPEN | 97.4 |
+| Tools, unit tests and layout done | 0.2 |
+| Steps runs start | 8.2 to 9.3 |
+| signoff/ermo_vco.toml ends, SIGNOFF PASS | 47.0 |
+| Last steps run (fast_hot) ends, SIGNOFF OPEN | 82.9 |
 
-The whole `.ci/run` took 97.4 minutes (5,845 s) and ended with exit status
-0, over the 90 minutes aimed at. Its processes used 395.7 CPU minutes in
-all (user and system time that `.ci/run` prints), which puts a two-core
-machine past the 120-minute CI limit. signoff/ermo_vco.toml gave SIGNOFF
-PASS, and signoff/ermo.toml SIGNOFF OPEN with 15 of 26 rows met and every
-failing row on the pending list. In the same run the tune bench with its 10
-mismatch samples at tt read 0.109 to 0.139% and 6.67 to 6.70 MHz, startup
-with 10 samples 0.9994 to 1.0049, and every mode ratio of the modes bench
-1.0016 to 1.0031, on the extracted core. The readout bench counted all 27
-clocks right at every corner, in 4.3 to 4.4 CPU minutes a run.
+The whole `.ci/run` took 82.9 minutes (4,976 s) and ended with exit status
+0. Its processes used 377.0 CPU minutes in all (user and system time that
+`.ci/run` prints), so a two-core machine would need more than three hours,
+past the 120-minute CI limit. signoff/ermo_vco.toml gave SIGNOFF PASS, and
+signoff/ermo.toml SIGNOFF OPEN with 13 of 24 rows met and every failing row
+on the pending list. In the same run the tune bench with its 10 mismatch
+samples at tt read 0.109 to 0.139% and 6.67 to 6.70 MHz, startup with 10
+samples 0.9994 to 1.0049, and every mode ratio of the modes bench 1.0016 to
+1.0031, on the extracted core. The readout bench counted all 27 clocks right
+at every corner, in 4.5 to 4.8 CPU minutes a run. The model, decimator and
+datasheet came after this run.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -127,6 +151,13 @@ The blocks below are one SPICE subcircuit each, under `spice/`.
 | ermo_readout | ph0..ph10 clk rst_n d0..d10 vdd vss | two sg13g2_dfrbp_1 and one sg13g2_xor2_1 per phase, clock buffers |
 | ermo_adder | d0..d10 y0..y3 vdd vss | 11-input popcount of kit cells |
 | ermo_modulator | vin vdd vss clk rst_n y0..y3 | ermo_vco, ermo_readout and ermo_adder |
+
+The decimator and the model are SystemVerilog, under `rtl/`.
+
+| Block | Ports | Content |
+|---|---|---|
+| ermo_cic | clk rst_n osr_sel count[3:0] data[31:0] valid | third-order CIC, unsigned 31-bit registers, 512 (osr_sel low) or 256 with the word shifted left by three |
+| ermo_ring_model | clk rst_n vin (real) y[3:0] | real-number model of ermo_modulator: ring phase from the tuning polynomial plus white frequency noise, 22 edge offsets, the readout's sample, XOR and count |
 
 ## 3 Layout
 
@@ -189,8 +220,10 @@ with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
-The commands below set up a fresh machine, run the whole modulator at
-typical, and pass the unit tests.
+The commands below set up a fresh machine, run the model at typical with
+its inputs from the extracted core, and pass the unit tests. The project
+also needs Icarus Verilog and, for the flow bench, OpenROAD-flow-scripts in
+`$FLOW_HOME`.
 
 ```
 make setup sim
@@ -198,11 +231,15 @@ make test
 ```
 
 `make layout` builds the drawn core, which both sign-off configurations
-read, and `make plot` renders its plot. `make sim` runs the steps bench at
-tt through `signoff sim`. `make tune`,
-`make startup`, `make modes`, `make readout` and `make steps` run one bench at the corner given by
-`CORNER` (tt, slow_cold or fast_hot), and `make signoff` runs the whole
-sign-off. `benches/ring_sweep.py` is the sizing sweep of the feed and ring,
+read, and `make plot` renders its plot. `make sim` runs the model bench at
+the corner given by `CORNER` (tt by default) in about 13 CPU minutes, prints
+peak SNDR and dynamic range at both ratios, and writes the SNDR and spectrum
+plots to `build/sim`. `make tune`, `make startup`, `make modes`, `make
+readout`, `make model` and `make steps` run one bench at that corner, and
+`make steps` is the whole modulator on transistors, over an hour a corner.
+`make cic`, `make reset`, `make logic` and `make flow` run the decimator's
+benches, `make curves` redraws the datasheet's curves, and `make signoff`
+runs the whole sign-off. `benches/ring_sweep.py` is the sizing sweep of the feed and ring,
 which runs outside the sign-off.
 
 The design notes (`doc/design_notes.rst`) record the design failures and
