@@ -113,6 +113,7 @@ Mean count at 0.6 V                      2.35        1.39        3.45           
 Count span, whole modulator              3.55        3.18        4.16        3.0 (tt), 2.0    extracted
 Power at 1.0 V input (uW)                223                                 at most 360 (tt) extracted
 Model against transistors (% of span)    0.28        0.00        0.24        at most 1.0      model
+DR, OSR 512, 2 mismatch samples (dB)     89.5, 89.9  88.9, 89.9  87.6, 88.8  at least 74      model
 Peak SNDR, OSR 512 (dB)                  72.8        52.4        79.7        at least 48      model
 Dynamic range, OSR 512 (dB)              90.8        90.3        88.1        at least 74      model
 Dynamic range, OSR 256 (dB)              86.9        82.1        83.7        at least 64      model
@@ -132,10 +133,10 @@ The transistor rows come from the whole ``.ci/run`` of commit 8ef4dae
 (``signoff run signoff/ermo.toml``, extracted core), the tune mismatch range at slow_cold from ``signoff sim
 signoff/ermo.toml tune --corner slow_cold`` with 10 samples, run once outside
 CI. The model rows come from ``signoff sim signoff/ermo.toml model --corner
-CORNER --samples 0``, one run a corner. The model's agreement with the
-transistors was read by the steps bench's own model code, run afterwards on
-the steps records of that CI run with the model bench's sweeps at the same
-corner. The decimator rows come from
+CORNER --samples 0``, one run a corner, and the whole ``.ci/run`` of commit
+384cbb6 gave the same figures. The model's agreement with the transistors
+and the mismatch samples come from that CI run. The steps records of both
+CI runs gave the same mean counts. The decimator rows come from
 ``signoff sim signoff/ermo.toml cic``, ``reset``, ``logic`` and ``flow``. The
 stretch rows (peak SNDR of 56 dB at OSR 512 and dynamic range of 70 dB at
 OSR 256) are met at tt and fast_hot, and peak SNDR misses at slow_cold.

@@ -1040,7 +1040,8 @@ count holds the reset state and is dropped. The largest difference of the
 three mean counts over the transistor span is model_error_pct. Run on the
 steps records of the CI run of 8ef4dae, with the sweeps of the model bench
 runs of section 7.3, this code read 0.28, 0.00 and 0.24% at tt, slow_cold
-and fast_hot (model means 5.90 / 4.12 / 2.34, 4.57 / 3.00 / 1.39 and 7.61 /
+and fast_hot, as the steps runs of the CI run of 384cbb6 then printed
+themselves (model means 5.90 / 4.12 / 2.34, 4.57 / 3.00 / 1.39 and 7.61 /
 5.54 / 3.44 against transistor means 5.90 / 4.12 / 2.35, 4.57 / 3.00 / 1.39
 and 7.61 / 5.54 / 3.45). One count in a 100-clock window is 0.01, so these
 figures are one count or none.
@@ -1059,3 +1060,18 @@ benches have 90-minute limits, because a run that starts while the main
 configuration holds every core waits for one. A run of ``signoff run
 signoff/ermo_vco.toml -j 3`` with the model bench passed spec (five rows) in
 20 minutes beside CI's last steps runs.
+
+The whole .ci/run of commit 384cbb6 on a clean clone with eight cores took
+93.8 minutes (5,628 s) and 574.6 CPU minutes, and both configurations gave
+SIGNOFF PASS. The steps runs started 10.3 to 12.1 minutes in, later than
+the 8.2 to 9.3 of the run before, and ran 3 to 4 minutes longer in wall
+time than in CPU time, because the model runs and the steps bench's own
+sweeps shared the cores. The main configuration ended 88.1 minutes in. Its
+nine model runs (11 to 13.6 CPU minutes each) held five cores until about
+55 minutes in, so the drawn core's tune and model runs, at nice 19, waited
+that long, its spec ended 65.5 minutes in and its faults, the feed-width
+model runs among them, 93.8 minutes in. Every model run of this
+configuration adds to the end of CI, so the next cut lies there: fewer
+amplitudes at OSR 256 (about 100 s a run), a cheaper sweep, or a target for
+the feed-width fault that does not need the model bench twice.
+

@@ -256,10 +256,11 @@ the pending list with them.
        configuration the idle ones at the lowest priority, and the restorer
        rows and their fault moved to the drawn core's configuration, so the
        steps runs start 8 to 9 minutes in and no rerun follows them. The
-       whole .ci/run of 8ef4dae took 82.9 minutes.
+       whole .ci/run of 8ef4dae took 82.9 minutes. With the model and
+       decimator rows in, the whole .ci/run of 384cbb6 took 93.8 minutes.
      - The CI time table in the README, with the CPU and wall minutes of
-       each steps run. The design notes, section 4.6. The model and
-       decimator runs are not in that CI run.
+       each steps run. The design notes, sections 4.6 and 7.7. Open: the
+       CI time with the model rows in.
    * - 18
      - On two cores one slot runs two steps runs back to back, past the
        120-minute CI limit.

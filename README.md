@@ -51,6 +51,7 @@ schematic delay cell's .noise, and are given in the extracted columns.
 | Dynamic range, OSR 256 (dB), model | | 86.9 | | 82.1 | | 83.7 | at least 64 | model |
 | Frequency noise S_f (Hz^2/Hz), estimate | | 0.055 | | 0.036 | | 0.146 | | model |
 | Model against transistors (% of span) | | 0.28 | | 0.00 | | 0.24 | at most 1.0 | steps |
+| Dynamic range, OSR 512, 2 mismatch samples (dB), model | | 89.5, 89.9 | | 88.9, 89.9 | | 87.6, 88.8 | at least 74 | model |
 
 (a) With the first ring cell; the restorer delay of the present cell was
 not run on the schematic.
@@ -72,9 +73,9 @@ the tune runs of `signoff sim signoff/ermo.toml tune --corner CORNER
 --samples 0`, with and without --schematic, read by the tune bench's
 post-processing from the drop across the 100 ohm source. The model rows come
 from `signoff sim signoff/ermo.toml model --corner CORNER --samples 0`, one
-run a corner (design notes, section 7.3). The model against transistors
-was read by the steps bench's model code, run afterwards on the steps records
-of the CI run below with those runs' sweeps. The decimator's benches gave no
+run a corner (design notes, section 7.3), and the CI run of 384cbb6 gave
+the same figures. The model against transistors and the mismatch samples
+come from that CI run. The decimator's benches gave no
 mismatch in 2242 words against the Python reference (cic), no unknown
 output bit after reset (reset), no failure in the bench around the model
 (logic), and a worst setup slack of 29.54 ns, a worst hold slack of
@@ -133,6 +134,20 @@ samples 0.9994 to 1.0049, and every mode ratio of the modes bench 1.0016 to
 1.0031, on the extracted core. The readout bench counted all 27 clocks right
 at every corner, in 4.5 to 4.8 CPU minutes a run. The model, decimator and
 datasheet came after this run.
+
+The whole `.ci/run` of commit 384cbb6, which adds the model, the decimator
+and their rows, took 93.8 minutes (5,628 s) on a clean clone with eight
+cores, over the 90 minutes aimed at, and 574.6 CPU minutes. It ended with
+exit status 0, and both configurations gave SIGNOFF PASS: signoff/ermo.toml
+with all 25 rows met and the comb-delay fault caught (88.1 minutes in), and
+signoff/ermo_vco.toml with its five rows met and all three faults caught
+(93.8 minutes in). The steps runs started 10.3 to 12.1 minutes in and took
+68.9 / 64.7 / 72.7 CPU minutes in 72.6 / 68.5 / 75.9 minutes of wall time at
+tt / slow_cold / fast_hot, with model_error_pct 0.28 / 0.00 / 0.24%. The
+nine model runs of the main configuration held five cores until about 55
+minutes in, so the drawn core's configuration, at the lowest priority, ran
+its model rows and its feed-width fault after them and ended last (design
+notes, section 7.7).
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
