@@ -124,6 +124,15 @@ def test_window_offsets_find_known_offsets():
     assert np.allclose(found_fall, expected_fall, atol=1e-3)
 
 
+def test_window_offsets_fail_on_a_stuck_phase():
+    # A phase with no edge would give a NaN offset. The ring-order check of
+    # phase_frequency stops it before any offset is taken.
+    record = ring_record(3e6, 2e-6)
+    record["v(ph5)"] = np.zeros_like(record["time"])
+    with pytest.raises(RecordError, match="out of ring order"):
+        tune.window_offsets(record, 0.1e-6, 1.9e-6, VDD / 2)
+
+
 @pytest.mark.parametrize("frequency", [0.7e6, 6.3e6])
 def test_phase_frequency_of_an_ideal_ring(frequency):
     record = ring_record(frequency, 2e-6, phase=0.21)
