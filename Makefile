@@ -17,7 +17,7 @@ test:
 
 # main job: the model at one corner, its figures and its SNDR and spectrum plots
 sim: layout
-	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/sim
+	ERMO_CURVES=1 signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/sim
 	$(PYTHON) -m ermo.plots --model build/sim/spec/model/$(CORNER) --out build/sim
 
 # steps is the whole modulator on transistors, over an hour a corner
@@ -48,7 +48,7 @@ plot: build/layout/ermo_vco.gds
 curves: layout
 	signoff sim $(CONFIG) tune --corner tt,slow_cold,fast_hot --samples 0 -j 3 --schematic --out build/curves/schematic
 	signoff sim $(CONFIG) tune --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/curves/extracted
-	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/curves/model
+	ERMO_CURVES=1 signoff sim $(CONFIG) model --corner tt --samples 0 --out build/curves/model
 	$(PYTHON) -m ermo.plots --schematic build/curves/schematic --extracted build/curves/extracted \
 	  --model build/curves/model/spec/model/tt --out doc
 

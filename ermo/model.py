@@ -33,10 +33,20 @@ OFFSET_V = 0.8
 SEED = 1
 RATIOS = {512: 0, 256: 1}
 
-# Amplitudes in dBFS at each ratio. The -60 dBFS tone gives the dynamic range,
-# and the others the SNDR curve.
+# Amplitudes in dBFS. The -60 dBFS tone gives the dynamic range at both
+# ratios, and the others the peak SNDR at OSR 512. The SNDR curve at OSR 256
+# is run only where ERMO_CURVES is set, because it adds over a third to the
+# Icarus time of every sign-off run.
 AMPLITUDES = [-12.0, -6.0, -3.0, -1.0, -0.5]
 SMALL = -60.0
+
+
+def amplitudes_at(osr):
+    """Amplitudes of one ratio's run, the -60 dBFS tone first, so that its
+    channel and noise seed are the same with or without the curve."""
+    if osr == 512 or os.environ.get("ERMO_CURVES"):
+        return [SMALL] + AMPLITUDES
+    return [SMALL]
 
 SOURCES = ["benches/model_tb.sv", "rtl/ermo_ring_model.sv", "rtl/ermo_cic.sv"]
 SWEEP_COLUMNS = ["v(vin)", *map(tune.column, tune.PHASES + tune.RING)]
@@ -220,7 +230,7 @@ def write_tables(folder, runs, table, tuning, gain):
         out.write("osr,amplitude_dbfs,sndr_db\n")
         out.writelines(f"{osr},{dbfs:g},{value:.3f}\n" for osr, dbfs, value in table)
     for osr, words in runs.items():
-        write_spectrum(folder / f"spectrum_{osr}.csv", words[max(AMPLITUDES)], osr, gain)
+        write_spectrum(folder / f"spectrum_{osr}.csv", words[max(words)], osr, gain)
     with open(folder / "tuning.csv", "w") as out:
         out.write("vin_v,frequency_hz\n")
         out.writelines(f"{level:.4f},{value:.6e}\n" for level, value in tuning)
@@ -251,7 +261,7 @@ def main():
 
         runs, icarus_cpu = {}, 0.0
         for osr in RATIOS:
-            runs[osr], used = convert(folder, root, osr, AMPLITUDES + [SMALL], f"osr{osr}")
+            runs[osr], used = convert(folder, root, osr, amplitudes_at(osr), f"osr{osr}")
             icarus_cpu += used
         found, table = figures(runs)
         write_tables(folder, runs, table, sweep["table"], found["gain_counts_per_v_untrimmed"])

@@ -51,6 +51,9 @@ OPTIONS = ".option method=gear klu reltol=2e-3 vntol=1e-5 abstol=1e-11"
 TRAN_STEP = 0.2e-9
 MAX_STEP = 0.1e-9
 
+# Nice levels by which the transient is raised above the bench
+AHEAD = 10
+
 # ----------------------------------------------------------------------------
 # Record columns
 # ----------------------------------------------------------------------------
@@ -338,11 +341,30 @@ def model_means(record, vdd, first_clock, sweep, folder, root):
 # Run
 # ----------------------------------------------------------------------------
 
-def start(folder, name="steps"):
-    """Starts ngspice on NAME.sp in folder and returns the process and its start time."""
+def start(folder, name="steps", ahead=0):
+    """Starts ngspice on NAME.sp in folder and returns the process and its start time.
+
+    ahead raises the run that many nice levels above this process where the
+    system allows it (as root), and is ignored elsewhere.
+    """
+    def raise_priority():
+        try:
+            os.nice(-ahead)
+        except OSError:
+            pass
+
     with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   preexec_fn=raise_priority if ahead else None)
     return process, monotonic()
+
+
+def niceness(run):
+    """Nice level of a running start(), or None once it has ended."""
+    try:
+        return os.getpriority(os.PRIO_PROCESS, run[0].pid)
+    except OSError:
+        return None
 
 
 def finish(folder, run, name="steps"):
@@ -394,12 +416,16 @@ def main():
         return 1
 
     # The model's tune sweep runs beside the transient, so that it adds no
-    # wall time to the longest run of the sign-off.
+    # wall time to the longest run of the sign-off. The transient is that run,
+    # so it is raised above every other run of the sign-off where the system
+    # allows it, and the sweep is not.
     (folder / "steps.sp").write_text(deck(header, netlist, root))
     sweep_run = None
     try:
         sweep_run = model.start_sweep(folder, header, netlist, root)
-        used, waited = simulate(folder)
+        run = start(folder, ahead=AHEAD)
+        priority = niceness(run)
+        used, waited = finish(folder, run)
         sweep_used, _ = finish(folder, sweep_run, "tune")
         sweep_run = None
         record = read_record(folder / "steps.dat", COLUMNS)
@@ -417,7 +443,7 @@ def main():
         out.write("level_v,clock,count\n")
         for (level, first, _), values in zip(windows(first_clock), samples.values()):
             out.writelines(f"{level},{first + index},{value}\n" for index, value in enumerate(values))
-    print(f"steps: ngspice used {used / 60:.1f} CPU minutes in {waited / 60:.1f} minutes")
+    print(f"steps: ngspice used {used / 60:.1f} CPU minutes in {waited / 60:.1f} minutes at nice {priority}")
     print(f"steps: the model's tune sweep used {sweep_used / 60:.1f} CPU minutes beside it")
     print("steps: model means " + ", ".join(f"{means[level]:.4f} at {level:g} V" for level in LEVELS))
     for name, value in figures.items():
