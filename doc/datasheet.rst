@@ -113,10 +113,10 @@ Mean count at 0.6 V                      2.35        1.39        3.45           
 Count span, whole modulator              3.55        3.18        4.16        3.0 (tt), 2.0    extracted
 Power at 1.0 V input (uW)                223                                 at most 360 (tt) extracted
 Model against transistors (% of span)    0.28        0.00        0.24        at most 1.0      model
-DR, OSR 512, 2 mismatch samples (dB)     89.5, 89.9  88.9, 89.9  87.6, 88.8  at least 74      model
-Peak SNDR, OSR 512 (dB)                  72.8        52.4        79.7        at least 48      model
-Dynamic range, OSR 512 (dB)              90.8        90.3        88.1        at least 74      model
-Dynamic range, OSR 256 (dB)              86.9        82.1        83.7        at least 64      model
+DR, OSR 512, 2 mismatch samples (dB)     89.6, 90.0  89.1, 90.0  87.7, 88.9  at least 74      model
+Peak SNDR, OSR 512 (dB)                  72.8        52.4        80.1        at least 48      model
+Dynamic range, OSR 512 (dB)              91.0        90.9        88.0        at least 74      model
+Dynamic range, OSR 256 (dB)              86.7        82.3        83.6        at least 64      model
 Offset, count at 0.8 V, untrimmed        4.12        2.99        5.54                         model
 Gain (counts per volt), untrimmed        8.88        7.96        10.42                        model
 Frequency noise S_f (Hz^2/Hz), estimate  0.055       0.036       0.146                        estimate
@@ -132,11 +132,9 @@ Router violations                        0                                   0  
 The transistor rows come from the whole ``.ci/run`` of commit 8ef4dae
 (``signoff run signoff/ermo.toml``, extracted core), the tune mismatch range at slow_cold from ``signoff sim
 signoff/ermo.toml tune --corner slow_cold`` with 10 samples, run once outside
-CI. The model rows come from ``signoff sim signoff/ermo.toml model --corner
-CORNER --samples 0``, one run a corner, and the whole ``.ci/run`` of commit
-384cbb6 gave the same figures. The model's agreement with the transistors
-and the mismatch samples come from that CI run. The steps records of both
-CI runs gave the same mean counts. The decimator rows come from
+CI. The model rows, the model's agreement with the transistors and the
+mismatch samples come from the whole ``.ci/run`` of commit c45e871, whose
+transistor figures equal those of 8ef4dae. The decimator rows come from
 ``signoff sim signoff/ermo.toml cic``, ``reset``, ``logic`` and ``flow``. The
 stretch rows (peak SNDR of 56 dB at OSR 512 and dynamic range of 70 dB at
 OSR 256) are met at tt and fast_hot, and peak SNDR misses at slow_cold.
@@ -148,7 +146,7 @@ Blackman-Harris FFT of the decimated words after the first eight, with the
 record mean removed and every bin divided by the CIC's response at its
 frequency. Bins 0 to 3 and the tone's bins plus and minus 3 are left out.
 Peak SNDR is limited by the tuning nonlinearity. At slow_cold the best
-amplitude is -12 dBFS, and a -0.5 dBFS tone reads 44.5 dB.
+amplitude is -12 dBFS, and a -0.5 dBFS tone reads 44.7 dB.
 
 The frequency noise is an estimate. ngspice has no periodic noise analysis,
 so S_f = 2 f^3 sigma_T^2 is taken from .noise of one delay cell held at its
@@ -199,8 +197,10 @@ with and without --schematic (``make curves``).
 .. image:: tuning.png
 
 The SNDR against input amplitude at both ratios, and one spectrum at each
-ratio (-0.5 dBFS tone), come from the model at tt (``signoff sim
-signoff/ermo.toml model --corner tt --samples 0``).
+ratio (-0.5 dBFS tone), come from the model at tt (``ERMO_CURVES=1 signoff
+sim signoff/ermo.toml model --corner tt --samples 0``, ``make curves``). Its
+figures equal those of the CI run at tt, whose sign-off runs leave out the
+OSR 256 curve but draw the same noise.
 
 .. image:: sndr.png
 

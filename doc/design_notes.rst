@@ -373,6 +373,14 @@ current at 1.0 V input is about 10% above that of section 2.4, which adds
 about 10 uW at tt and 13 uW at fast_hot. The steps bench was not run on the
 new cell.
 
+With the restorer of section 1.6, the tune bench on the schematic
+(``make curves`` at commit c45e871) reads 7.13, 5.59 and 9.06 MHz at 1.0 V,
+a nonlinearity of 0.150, 0.482 and 0.277%, shortest half-periods of 69.7,
+88.9 and 54.9 ns and restorer delays of 3.74, 4.93 and 3.04 ns at tt,
+slow_cold and fast_hot. Startup on the schematic (``signoff sim`` startup
+with ``--schematic``, same commit) starts in 0.92, 1.97 and 1.04 us with a
+mode ratio of 1.000 at every corner.
+
 The table below gives the mismatch runs of the chosen cell (schematic,
 ``signoff sim`` at tt with the default seed).
 
@@ -992,7 +1000,8 @@ SNDR by the tuning nonlinearity. At slow_cold, whose curve bows 0.36% of
 span, the best of the five amplitudes is -12 dBFS at 52.4 dB and a -0.5 dBFS
 tone reads about 44.5 dB, so the stretch row of 56 dB is missed there. A run
 costs 11 to 12.5 CPU minutes, against the 5 that the plan gave it, and the
-OSR 256 curve points take about 100 s of that.
+OSR 256 curve points take about 100 s of that. Sign-off runs now leave that
+curve out, and their noise draws differ (section 7.8).
 
 7.4 Feed-width fault
 --------------------
@@ -1009,7 +1018,10 @@ miss. The quartered current leaves the curve less straight, so the peak SNDR
 falls to 48.13, 48.58 and 46.04 dB, below the 48 dB limit at fast_hot. The
 fault is held there, by a sndr_peak row in signoff/ermo_vco.toml, whose runs
 take the cores that the steps runs leave idle instead of adding a model run
-after the main configuration's last row.
+after the main configuration's last row. In the CI run of c45e871, with the
+noise draws of section 7.8, the patched copy read 79.54, 84.63 and 79.89 dB
+at OSR 512, shifts of 11.4, 6.2 and 8.1 dB against a margin of 14.0 dB at
+fast_hot, and a peak SNDR of 48.05, 48.56 and 46.00 dB.
 
 7.5 Decimator and flow
 ----------------------
@@ -1071,7 +1083,61 @@ nine model runs (11 to 13.6 CPU minutes each) held five cores until about
 55 minutes in, so the drawn core's tune and model runs, at nice 19, waited
 that long, its spec ended 65.5 minutes in and its faults, the feed-width
 model runs among them, 93.8 minutes in. Every model run of this
-configuration adds to the end of CI, so the next cut lies there: fewer
-amplitudes at OSR 256 (about 100 s a run), a cheaper sweep, or a target for
-the feed-width fault that does not need the model bench twice.
+configuration adds to the end of CI. Section 7.8 gives the cuts that
+followed.
 
+
+7.8 Priority of the steps transient
+-----------------------------------
+
+The steps runs decide the end of CI, and with a slot a core they cannot
+start before two waves of tune runs have passed, because signoff queues the
+13 tune and 3 startup runs of the locked rows ahead of them (section 4.6).
+The steps bench therefore starts its ngspice transient ten nice levels above
+itself where the system allows it (as root, as CI runs), and prints the
+level that the run had. Its own tune sweep stays at the bench's level.
+Where the transient can be raised, .ci/run gives signoff/ermo.toml two slots
+a core (16 on eight cores). The 16 runs ahead of steps then start together,
+the three startup runs end within minutes and hand their slots to steps,
+and the rest share the cores that the steps runs leave. The drawn core's
+configuration takes a slot a core at nice 19, which costs the main one
+nothing. Where the transient cannot be raised, .ci/run keeps a slot a core.
+
+The model bench runs its OSR 256 amplitude curve only where ERMO_CURVES is
+set (``make sim`` and ``make curves``). Sign-off runs make only the -60 dBFS
+tone there, which gives dr_osr256_db. A model run at tt (``signoff sim
+signoff/ermo.toml model --corner tt --samples 0``, machine otherwise idle)
+then spent 207 CPU seconds in Icarus, against 281 to 311 in the CI run of
+384cbb6, and 347 in its sweep. The -60 dBFS tone is now the first channel at
+both ratios, so its noise seed is the same with or without the curve. The
+model figures therefore come from other noise draws than those of section
+7.3 and moved by up to 0.6 dB.
+
+The whole .ci/run of commit c45e871 on a clean clone with eight cores took
+80.3 minutes (4,819 s) and 562.0 CPU minutes, and ended with exit status 0.
+Both configurations gave SIGNOFF PASS, signoff/ermo.toml with all 25 rows
+met and the comb-delay fault caught, signoff/ermo_vco.toml with its five
+rows met and all three faults caught. The table below gives its course.
+
+=============================================== =================
+Step                                            Minutes into CI
+=============================================== =================
+Tools, unit tests and layout done               0.3
+Startup runs end, steps runs start              5.3 / 5.8 / 6.8
+Main configuration's tune runs end              20.2 to 24.8
+Main configuration's other runs end             54.1
+Drawn core's spec ends (nice 19)                63.7
+Last steps run (fast_hot) ends                  75.6
+Main configuration ends, SIGNOFF PASS           75.7
+Drawn core's faults end, SIGNOFF PASS           80.3
+=============================================== =================
+
+Every steps run printed nice -10 and took 65.9 / 61.4 / 68.6 CPU minutes in
+66.0 / 61.6 / 68.7 minutes of wall time at tt / slow_cold / fast_hot, with
+the same counts as before and model_error_pct 0.28 / 0.00 / 0.24%. The tune
+runs of the main configuration took 19.7 to 24.2 minutes of wall time,
+sharing five cores, against the 30-minute default limit of a deck bench, so
+that bench's limit is now 60 minutes. The nominal model runs took 27 to 30
+minutes of wall time against their 45-minute limit. The drawn core's
+configuration ran its faults two corners at a time, so the feed-width
+fault's model runs took 16 minutes after its spec and ended CI.

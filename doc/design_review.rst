@@ -44,8 +44,9 @@ stands in the pending list until it exists.
        kit's default rppd width, which quadruples both resistors. Its shift
        is computed against the worst corner's margin before it is committed.
      - The patch tests/faults/feed_width.patch. Its shift of the dynamic
-       range at OSR 512 was computed at 7.1 to 8.8 dB and measured at 6.0
-       to 11.2 dB, inside the worst corner's margin of 14.1 dB (fast_hot),
+       range at OSR 512 was computed at 7.1 to 8.8 dB and measured at 6.2
+       to 11.4 dB in the CI run of c45e871, inside the worst corner's
+       margin of 14.0 dB (fast_hot),
        so dynamic_range_512 never fails and the pending list holds it as a
        listed miss. It takes the model's peak SNDR to 46.0 dB at fast_hot,
        and the faults check of signoff/ermo_vco.toml holds it there (design
@@ -258,9 +259,15 @@ the pending list with them.
        steps runs start 8 to 9 minutes in and no rerun follows them. The
        whole .ci/run of 8ef4dae took 82.9 minutes. With the model and
        decimator rows in, the whole .ci/run of 384cbb6 took 93.8 minutes.
-     - The CI time table in the README, with the CPU and wall minutes of
-       each steps run. The design notes, sections 4.6 and 7.7. Open: the
-       CI time with the model rows in.
+       The steps transient now runs ten nice levels above the other runs
+       where the system allows it, the main configuration then takes two
+       slots a core so that steps starts behind the three startup runs,
+       and sign-off model runs leave out the OSR 256 amplitude curve. The
+       whole .ci/run of c45e871 took 80.3 minutes, its steps runs starting
+       5.3 to 6.8 minutes in.
+     - The CI time table in the README, with the CPU and wall minutes and
+       the nice level of each steps run. The design notes, sections 4.6,
+       7.7 and 7.8.
    * - 18
      - On two cores one slot runs two steps runs back to back, past the
        120-minute CI limit.

@@ -323,3 +323,15 @@ def test_steps_deck_follows_schedule():
     assert float(tran[4]) == pytest.approx(0.1e-9)
     assert "Vdd vdd 0 {vdd}" in text
     assert "stop when" not in text and "resume" not in text
+
+
+def test_steps_transient_runs_where_priority_cannot_be_raised(tmp_path, monkeypatch):
+    def refuse(increment):
+        raise PermissionError("not permitted")
+
+    monkeypatch.setattr(steps.os, "nice", refuse)
+    (tmp_path / "divider.sp").write_text("divider\nV1 in 0 1\nR1 in out 1k\nR2 out 0 1k\n.op\n.end\n")
+    run = steps.start(tmp_path, "divider", ahead=steps.AHEAD)
+    used, waited = steps.finish(tmp_path, run, "divider")
+    assert run[0].returncode == 0
+    assert used >= 0 and waited >= 0

@@ -244,3 +244,15 @@ def test_model_half_percent_off_reads_half_percent(tmp_path, phase):
 @pytest.mark.parametrize("phase", [0.013, 0.377, 0.841])
 def test_model_at_equal_frequency_reads_zero(tmp_path, phase):
     assert agreement(tmp_path, phase, 0.0) == pytest.approx(0.0, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Amplitudes
+# ----------------------------------------------------------------------------
+
+def test_osr_256_curve_runs_only_where_asked(monkeypatch):
+    monkeypatch.delenv("ERMO_CURVES", raising=False)
+    assert model.amplitudes_at(256) == [model.SMALL]
+    assert model.amplitudes_at(512) == [model.SMALL] + model.AMPLITUDES
+    monkeypatch.setenv("ERMO_CURVES", "1")
+    assert model.amplitudes_at(256) == model.amplitudes_at(512)

@@ -31,14 +31,14 @@ schematic delay cell's .noise, and are given in the extracted columns.
 
 | Figure | tt sch | tt ext | slow_cold sch | slow_cold ext | fast_hot sch | fast_hot ext | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Tuning nonlinearity (%) | 0.145 | 0.136 | 0.487 | 0.356 | 0.241 | 0.063 | at most 0.5 | tune |
-| Ring frequency at 1.0 V (MHz) | 7.05 | 6.71 | 5.52 | 5.19 | 8.98 | 8.66 | at most 12.5 | tune |
-| Ring frequency at 0.6 V (MHz) | 2.82 | 2.67 | 1.68 | 1.57 | 4.10 | 3.92 | | tune |
-| Count span from the tuning curve | 3.72 | 3.56 | 3.38 | 3.18 | 4.30 | 4.17 | | tune |
-| Shortest restored half-period (ns) | 70.4 | 73.7 | 89.9 | 95.3 | 55.2 | 57.2 | at least 40 | tune |
-| Largest restorer delay (ns) | 3.79 (a) | 6.15 | 4.89 (a) | 7.99 | 3.08 (a) | 5.11 | at most 10 | tune |
-| Restored duty cycle (%) | | 50.1 to 50.6 | | 50.0 to 50.5 | | 50.1 to 50.5 | | tune |
-| Start-up time (us) | 1.04 | 1.18 | 1.75 | 1.64 | 0.90 | 1.12 | at most 10 | startup |
+| Tuning nonlinearity (%) | 0.150 | 0.136 | 0.482 | 0.356 | 0.277 | 0.063 | at most 0.5 | tune |
+| Ring frequency at 1.0 V (MHz) | 7.13 | 6.71 | 5.59 | 5.19 | 9.06 | 8.66 | at most 12.5 | tune |
+| Ring frequency at 0.6 V (MHz) | 2.86 | 2.67 | 1.70 | 1.57 | 4.14 | 3.92 | | tune |
+| Count span from the tuning curve | 3.76 | 3.56 | 3.43 | 3.18 | 4.33 | 4.17 | | tune |
+| Shortest restored half-period (ns) | 69.7 | 73.7 | 88.9 | 95.3 | 54.9 | 57.2 | at least 40 | tune |
+| Largest restorer delay (ns) | 3.74 | 6.15 | 4.93 | 7.99 | 3.04 | 5.11 | at most 10 | tune |
+| Restored duty cycle (%) | 50.1 to 50.2 | 50.1 to 50.6 | 50.1 to 50.2 | 50.0 to 50.5 | 50.0 to 50.3 | 50.1 to 50.5 | | tune |
+| Start-up time (us) | 0.92 | 1.18 | 1.97 | 1.64 | 1.04 | 1.12 | at most 10 | startup |
 | Mode ratio | 1.000 | 1.003 | 1.000 | 1.003 | 1.000 | 1.003 | 0.9 to 1.1 | startup |
 | Mode ratio after three- and five-wave starts | | 1.0020 to 1.0029 | | 1.0026 to 1.0031 | | 1.0016 to 1.0027 | 0.9 to 1.1 | modes |
 | Readout count errors in 27 clocks | 0 | | 0 | | 0 | | 0 | readout |
@@ -46,36 +46,31 @@ schematic delay cell's .noise, and are given in the extracted columns.
 | Count span, whole modulator | | 3.55 | | 3.18 | | 4.16 | at least 3.0 (tt), 2.0 | steps |
 | Power at 1.0 V input (uW) | | 223 | | 168 | | 297 | at most 360 (tt) | steps |
 | Input current at 0.6 / 1.0 V (uA) | 36.8 / 116.4 | 36.9 / 116.5 | 22.6 / 95.4 | 22.7 / 95.6 | 59.0 / 146.0 | 59.0 / 146.0 | | tune |
-| Peak SNDR, OSR 512 (dB), model | | 72.8 | | 52.4 | | 79.7 | at least 48 | model |
-| Dynamic range, OSR 512 (dB), model | | 90.8 | | 90.3 | | 88.1 | at least 74 | model |
-| Dynamic range, OSR 256 (dB), model | | 86.9 | | 82.1 | | 83.7 | at least 64 | model |
+| Peak SNDR, OSR 512 (dB), model | | 72.8 | | 52.4 | | 80.1 | at least 48 | model |
+| Dynamic range, OSR 512 (dB), model | | 91.0 | | 90.9 | | 88.0 | at least 74 | model |
+| Dynamic range, OSR 256 (dB), model | | 86.7 | | 82.3 | | 83.6 | at least 64 | model |
 | Frequency noise S_f (Hz^2/Hz), estimate | | 0.055 | | 0.036 | | 0.146 | | model |
 | Model against transistors (% of span) | | 0.28 | | 0.00 | | 0.24 | at most 1.0 | steps |
-| Dynamic range, OSR 512, 2 mismatch samples (dB), model | | 89.5, 89.9 | | 88.9, 89.9 | | 87.6, 88.8 | at least 74 | model |
+| Dynamic range, OSR 512, 2 mismatch samples (dB), model | | 89.6, 90.0 | | 89.1, 90.0 | | 87.7, 88.9 | at least 74 | model |
 
-(a) With the first ring cell; the restorer delay of the present cell was
-not run on the schematic.
-
-The schematic figures come from `signoff sim signoff/ermo.toml BENCH
---corner CORNER --samples 0 --schematic`, one run a corner (design notes,
-sections 1.6 and 2.6). The extracted tune figures come from `signoff sim
+The schematic tune and startup figures come from `signoff sim
+signoff/ermo.toml BENCH --corner tt,slow_cold,fast_hot --samples 0
+--schematic` at commit c45e871 (tune as part of `make curves`, design notes,
+section 2.6). The extracted tune figures come from `signoff sim
 signoff/ermo_vco.toml tune`, the extracted startup figures from `signoff sim
 signoff/ermo.toml startup --samples 0`, one run a corner (design notes,
 section 5.4). The modes figures come from `signoff sim signoff/ermo.toml
 modes` and the readout figures from `signoff sim signoff/ermo.toml
 readout`, one run a corner (design notes, sections 5.7 and 4.5). The readout
-and adder are not drawn, so their bench runs on the schematic. The duty
-cycle was not collected on the schematic of the present cell. The steps
+and adder are not drawn, so their bench runs on the schematic. The steps
 figures come from the steps runs of the CI run below, on the extracted core
 with the schematic readout and adder. The whole modulator has not been run
 on the schematic of the present ring cell. The input currents come from
 the tune runs of `signoff sim signoff/ermo.toml tune --corner CORNER
 --samples 0`, with and without --schematic, read by the tune bench's
-post-processing from the drop across the 100 ohm source. The model rows come
-from `signoff sim signoff/ermo.toml model --corner CORNER --samples 0`, one
-run a corner (design notes, section 7.3), and the CI run of 384cbb6 gave
-the same figures. The model against transistors and the mismatch samples
-come from that CI run. The decimator's benches gave no
+post-processing from the drop across the 100 ohm source. The model rows,
+the model against transistors and the mismatch samples come from the CI run
+of c45e871 below (design notes, sections 7.3 and 7.8). The decimator's benches gave no
 mismatch in 2242 words against the Python reference (cic), no unknown
 output bit after reset (reset), no failure in the bench around the model
 (logic), and a worst setup slack of 29.54 ns, a worst hold slack of
@@ -96,58 +91,55 @@ The steps bench runs the whole modulator on a fixed schedule with the supply
 on from the start, gear, KLU and a 0.1 ns maximum step (design notes,
 sections 4.3, 4.4 and 4.6). The first window opens ten clocks after a 1 us
 start limit, three clocks separate the windows, and a run is 341 clocks
-(13.65 us). Its time limit is 110 minutes of wall time a corner. The table
-below gives its runs in the whole `.ci/run` of commit 8ef4dae, on a clean
-clone with eight cores, with the extracted core and the schematic readout
-and adder. CI prints each run's CPU and wall minutes.
+(13.65 us). Its time limit is 110 minutes of wall time a corner. The
+transient runs ten nice levels above the other sign-off runs where the
+system allows it (as root), and the bench prints the level it had. The
+table below gives its runs in the whole `.ci/run` of commit c45e871, on a
+clean clone with eight cores, with the extracted core and the schematic
+readout and adder. CI prints each run's CPU and wall minutes.
 
-| Corner | CPU minutes | Wall minutes | Limit | Started, minutes into CI | Every phase started by |
-|---|---|---|---|---|---|
-| tt | 70.6 | 70.8 | 110 | 8.2 | 0.479 us |
-| slow_cold | 65.3 | 65.4 | 110 | 8.4 | 0.601 us |
-| fast_hot | 73.5 | 73.7 | 110 | 9.3 | 0.339 us |
+| Corner | CPU minutes | Wall minutes | Nice | Limit | Started, minutes into CI | Every phase started by |
+|---|---|---|---|---|---|---|
+| tt | 65.9 | 66.0 | -10 | 110 | 5.3 | 0.479 us |
+| slow_cold | 61.4 | 61.6 | -10 | 110 | 5.8 | 0.601 us |
+| fast_hot | 68.6 | 68.7 | -10 | 110 | 6.8 | 0.339 us |
 
-CI runs both sign-off configurations side by side. signoff/ermo.toml takes
-every core, and signoff/ermo_vco.toml runs at the lowest priority on the
-cores that the steps runs leave idle. signoff starts the runs in the order
-of the rows, so the steps runs wait behind the 13 tune and 3 startup runs,
-and the sampled startup runs have a bench name of their own that puts them
-behind steps. The restorer rows and their planted fault belong to the
-drawn core's configuration, so no rerun follows the last steps run. The
-table below gives the times of that run.
+CI runs both sign-off configurations side by side. signoff starts the runs
+of a configuration in the order of its rows, so the 13 tune and 3 startup
+runs of the locked rows stand ahead of steps. Where the steps transient can
+be raised, signoff/ermo.toml takes two slots a core, so the short startup
+runs hand their slots to steps within minutes and the other runs share the
+cores that steps leaves. Elsewhere it takes a slot a core. The sampled
+startup and model runs follow steps, and signoff/ermo_vco.toml, which holds
+the restorer rows, the drawn core's DRC and LVS and three of the four
+planted faults, runs at the lowest priority with a slot a core. The table
+below gives the course of that run.
 
 | Step | Minutes into CI |
 |---|---|
-| Tools, unit tests and layout done | 0.2 |
-| Steps runs start | 8.2 to 9.3 |
-| signoff/ermo_vco.toml ends, SIGNOFF PASS | 47.0 |
-| Last steps run (fast_hot) ends, SIGNOFF OPEN | 82.9 |
+| Tools, unit tests and layout done | 0.3 |
+| Steps runs start | 5.3 to 6.8 |
+| Main configuration's tune runs end (13, side by side) | 20.2 to 24.8 |
+| Main configuration's other runs end | 54.1 |
+| signoff/ermo_vco.toml spec ends | 63.7 |
+| Last steps run (fast_hot) ends, signoff/ermo.toml SIGNOFF PASS | 75.7 |
+| signoff/ermo_vco.toml faults end, SIGNOFF PASS | 80.3 |
 
-The whole `.ci/run` took 82.9 minutes (4,976 s) and ended with exit status
-0. Its processes used 377.0 CPU minutes in all (user and system time that
-`.ci/run` prints), so a two-core machine would need more than three hours,
-past the 120-minute CI limit. signoff/ermo_vco.toml gave SIGNOFF PASS, and
-signoff/ermo.toml SIGNOFF OPEN with 13 of 24 rows met and every failing row
-on the pending list. In the same run the tune bench with its 10 mismatch
-samples at tt read 0.109 to 0.139% and 6.67 to 6.70 MHz, startup with 10
-samples 0.9994 to 1.0049, and every mode ratio of the modes bench 1.0016 to
-1.0031, on the extracted core. The readout bench counted all 27 clocks right
-at every corner, in 4.5 to 4.8 CPU minutes a run. The model, decimator and
-datasheet came after this run.
-
-The whole `.ci/run` of commit 384cbb6, which adds the model, the decimator
-and their rows, took 93.8 minutes (5,628 s) on a clean clone with eight
-cores, over the 90 minutes aimed at, and 574.6 CPU minutes. It ended with
-exit status 0, and both configurations gave SIGNOFF PASS: signoff/ermo.toml
-with all 25 rows met and the comb-delay fault caught (88.1 minutes in), and
-signoff/ermo_vco.toml with its five rows met and all three faults caught
-(93.8 minutes in). The steps runs started 10.3 to 12.1 minutes in and took
-68.9 / 64.7 / 72.7 CPU minutes in 72.6 / 68.5 / 75.9 minutes of wall time at
-tt / slow_cold / fast_hot, with model_error_pct 0.28 / 0.00 / 0.24%. The
-nine model runs of the main configuration held five cores until about 55
-minutes in, so the drawn core's configuration, at the lowest priority, ran
-its model rows and its feed-width fault after them and ended last (design
-notes, section 7.7).
+The whole `.ci/run` took 80.3 minutes (4,819 s) and ended with exit status
+0. Its processes used 562.0 CPU minutes in all (user and system time that
+`.ci/run` prints), so a two-core machine would need more than four and a
+half hours, past the 120-minute CI limit. signoff/ermo.toml met all 25 rows
+and caught the comb-delay fault, and signoff/ermo_vco.toml met its five
+rows and caught all three of its faults. The model agreement read 0.28 /
+0.00 / 0.24% at tt / slow_cold / fast_hot. In the same run the tune bench
+with its 10 mismatch samples at tt read 0.109 to 0.139% and 6.67 to
+6.70 MHz, startup with 10 samples 0.9994 to 1.0049, and every mode ratio of
+the modes bench 1.0016 to 1.0031, on the extracted core. The 13 tune runs
+took up to 24.2 minutes of wall time side by side, so that bench's limit is
+60 minutes. The earlier runs, without the raised transient, took 82.9
+minutes (8ef4dae, before the model rows) and 93.8 minutes (384cbb6, with
+them, steps starting 10.3 to 12.1 minutes in), as design notes, sections
+4.6, 7.7 and 7.8, record.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -247,7 +239,7 @@ make test
 
 `make layout` builds the drawn core, which both sign-off configurations
 read, and `make plot` renders its plot. `make sim` runs the model bench at
-the corner given by `CORNER` (tt by default) in about 13 CPU minutes, prints
+the corner given by `CORNER` (tt by default) in about 10 CPU minutes, prints
 peak SNDR and dynamic range at both ratios, and writes the SNDR and spectrum
 plots to `build/sim`. `make tune`, `make startup`, `make modes`, `make
 readout`, `make model` and `make steps` run one bench at that corner, and
