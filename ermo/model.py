@@ -40,6 +40,9 @@ RATIOS = {512: 0, 256: 1}
 AMPLITUDES = [-12.0, -6.0, -3.0, -1.0, -0.5]
 SMALL = -60.0
 
+SOURCES = ["benches/model_tb.sv", "rtl/ermo_ring_model.sv", "rtl/ermo_cic.sv"]
+SWEEP_COLUMNS = ["v(vin)", *map(tune.column, tune.PHASES + tune.RING)]
+
 
 def amplitudes_at(osr):
     """Amplitudes of one ratio's run, the -60 dBFS tone first, so that its
@@ -47,9 +50,6 @@ def amplitudes_at(osr):
     if osr == 512 or os.environ.get("ERMO_CURVES"):
         return [SMALL] + AMPLITUDES
     return [SMALL]
-
-SOURCES = ["benches/model_tb.sv", "rtl/ermo_ring_model.sv", "rtl/ermo_cic.sv"]
-SWEEP_COLUMNS = ["v(vin)", *map(tune.column, tune.PHASES + tune.RING)]
 
 
 # ----------------------------------------------------------------------------
