@@ -134,7 +134,8 @@ The transistor rows come from the whole ``.ci/run`` of commit 8ef4dae
 signoff/ermo.toml tune --corner slow_cold`` with 10 samples, run once outside
 CI. The model rows, the model's agreement with the transistors and the
 mismatch samples come from the whole ``.ci/run`` of commit c45e871, whose
-transistor figures equal those of 8ef4dae. The decimator rows come from
+transistor figures equal those of 8ef4dae. The run of 02465c0 gave the same
+figures. The decimator rows come from
 ``signoff sim signoff/ermo.toml cic``, ``reset``, ``logic`` and ``flow``. The
 stretch rows (peak SNDR of 56 dB at OSR 512 and dynamic range of 70 dB at
 OSR 256) are met at tt and fast_hot, and peak SNDR misses at slow_cold.

@@ -1141,3 +1141,11 @@ that bench's limit is now 60 minutes. The nominal model runs took 27 to 30
 minutes of wall time against their 45-minute limit. The drawn core's
 configuration ran its faults two corners at a time, so the feed-width
 fault's model runs took 16 minutes after its spec and ended CI.
+
+The whole .ci/run of commit 02465c0, with the 60-minute tune limit, two
+more unit tests and the documents of that run, took 76.6 minutes (4,596 s)
+and 539.7 CPU minutes, with exit status 0, SIGNOFF PASS from both
+configurations and every figure equal to that of c45e871. Its steps runs
+started 4.6 to 5.3 minutes in and took 64.0 / 59.2 / 67.0 CPU minutes, its
+tune runs up to 21.2 minutes of wall time, and the main configuration ended
+72.6 minutes in.

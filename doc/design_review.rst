@@ -264,7 +264,7 @@ the pending list with them.
        slots a core so that steps starts behind the three startup runs,
        and sign-off model runs leave out the OSR 256 amplitude curve. The
        whole .ci/run of c45e871 took 80.3 minutes, its steps runs starting
-       5.3 to 6.8 minutes in.
+       5.3 to 6.8 minutes in, and that of 02465c0 took 76.6 minutes.
      - The CI time table in the README, with the CPU and wall minutes and
        the nice level of each steps run. The design notes, sections 4.6,
        7.7 and 7.8.

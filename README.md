@@ -69,8 +69,9 @@ on the schematic of the present ring cell. The input currents come from
 the tune runs of `signoff sim signoff/ermo.toml tune --corner CORNER
 --samples 0`, with and without --schematic, read by the tune bench's
 post-processing from the drop across the 100 ohm source. The model rows,
-the model against transistors and the mismatch samples come from the CI run
-of c45e871 below (design notes, sections 7.3 and 7.8). The decimator's benches gave no
+the model against transistors and the mismatch samples come from the CI
+runs of c45e871 and 02465c0 below, which gave the same figures (design
+notes, sections 7.3 and 7.8). The decimator's benches gave no
 mismatch in 2242 words against the Python reference (cic), no unknown
 output bit after reset (reset), no failure in the bench around the model
 (logic), and a worst setup slack of 29.54 ns, a worst hold slack of
@@ -94,15 +95,15 @@ start limit, three clocks separate the windows, and a run is 341 clocks
 (13.65 us). Its time limit is 110 minutes of wall time a corner. The
 transient runs ten nice levels above the other sign-off runs where the
 system allows it (as root), and the bench prints the level it had. The
-table below gives its runs in the whole `.ci/run` of commit c45e871, on a
+table below gives its runs in the whole `.ci/run` of commit 02465c0, on a
 clean clone with eight cores, with the extracted core and the schematic
 readout and adder. CI prints each run's CPU and wall minutes.
 
 | Corner | CPU minutes | Wall minutes | Nice | Limit | Started, minutes into CI | Every phase started by |
 |---|---|---|---|---|---|---|
-| tt | 65.9 | 66.0 | -10 | 110 | 5.3 | 0.479 us |
-| slow_cold | 61.4 | 61.6 | -10 | 110 | 5.8 | 0.601 us |
-| fast_hot | 68.6 | 68.7 | -10 | 110 | 6.8 | 0.339 us |
+| tt | 64.0 | 64.2 | -10 | 110 | 4.6 | 0.479 us |
+| slow_cold | 59.2 | 59.3 | -10 | 110 | 4.7 | 0.601 us |
+| fast_hot | 67.0 | 67.2 | -10 | 110 | 5.3 | 0.339 us |
 
 CI runs both sign-off configurations side by side. signoff starts the runs
 of a configuration in the order of its rows, so the 13 tune and 3 startup
@@ -118,28 +119,29 @@ below gives the course of that run.
 | Step | Minutes into CI |
 |---|---|
 | Tools, unit tests and layout done | 0.3 |
-| Steps runs start | 5.3 to 6.8 |
-| Main configuration's tune runs end (13, side by side) | 20.2 to 24.8 |
-| Main configuration's other runs end | 54.1 |
-| signoff/ermo_vco.toml spec ends | 63.7 |
-| Last steps run (fast_hot) ends, signoff/ermo.toml SIGNOFF PASS | 75.7 |
-| signoff/ermo_vco.toml faults end, SIGNOFF PASS | 80.3 |
+| Steps runs start | 4.6 to 5.3 |
+| Main configuration's tune runs end (13, side by side) | 16.7 to 21.6 |
+| Main configuration's other runs end | 51.6 |
+| signoff/ermo_vco.toml spec ends | 62.1 |
+| Last steps run (fast_hot) ends, signoff/ermo.toml SIGNOFF PASS | 72.6 |
+| signoff/ermo_vco.toml faults end, SIGNOFF PASS | 76.6 |
 
-The whole `.ci/run` took 80.3 minutes (4,819 s) and ended with exit status
-0. Its processes used 562.0 CPU minutes in all (user and system time that
-`.ci/run` prints), so a two-core machine would need more than four and a
-half hours, past the 120-minute CI limit. signoff/ermo.toml met all 25 rows
+The whole `.ci/run` took 76.6 minutes (4,596 s) and ended with exit status
+0. Its processes used 539.7 CPU minutes in all (user and system time that
+`.ci/run` prints), so a two-core machine would need about four and a half
+hours, past the 120-minute CI limit. signoff/ermo.toml met all 25 rows
 and caught the comb-delay fault, and signoff/ermo_vco.toml met its five
 rows and caught all three of its faults. The model agreement read 0.28 /
 0.00 / 0.24% at tt / slow_cold / fast_hot. In the same run the tune bench
 with its 10 mismatch samples at tt read 0.109 to 0.139% and 6.67 to
 6.70 MHz, startup with 10 samples 0.9994 to 1.0049, and every mode ratio of
 the modes bench 1.0016 to 1.0031, on the extracted core. The 13 tune runs
-took up to 24.2 minutes of wall time side by side, so that bench's limit is
-60 minutes. The earlier runs, without the raised transient, took 82.9
-minutes (8ef4dae, before the model rows) and 93.8 minutes (384cbb6, with
-them, steps starting 10.3 to 12.1 minutes in), as design notes, sections
-4.6, 7.7 and 7.8, record.
+took up to 21.2 minutes of wall time side by side, against that bench's
+limit of 60 minutes. Every figure equals that of the run of c45e871, which
+took 80.3 minutes with the 30-minute default limit on tune. The earlier
+runs, without the raised transient, took 82.9 minutes (8ef4dae, before the
+model rows) and 93.8 minutes (384cbb6, with them, steps starting 10.3 to
+12.1 minutes in), as design notes, sections 4.6, 7.7 and 7.8, record.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
