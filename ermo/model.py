@@ -23,7 +23,7 @@ from time import monotonic
 
 import numpy as np
 
-from . import noise, spectrum, steps, tune
+from . import ngspice, noise, spectrum, tune
 from .tuning import fit_line, polynomial
 from .waveform import RecordError, read_record
 
@@ -64,7 +64,7 @@ def sweep_deck(header, netlist, root):
 
 def start_sweep(folder, header, netlist, root):
     (folder / "tune.sp").write_text(sweep_deck(header, netlist, root))
-    return steps.start(folder, "tune")
+    return ngspice.start(folder, "tune")
 
 
 def sweep_results(folder, vdd):
@@ -246,10 +246,10 @@ def main():
     began = monotonic()
     sweep_run = None
     try:
-        vdd, header, netlist = steps.bench_inputs()
+        vdd, header, netlist = ngspice.bench_inputs()
         sweep_run = start_sweep(folder, header, netlist, root)
         cell_noise, noise_cpu = noise.run(folder, header, netlist, root)
-        sweep_cpu, _ = steps.finish(folder, sweep_run, "tune")
+        sweep_cpu, _ = ngspice.finish(folder, sweep_run, "tune")
         sweep_run = None
         sweep = sweep_results(folder, vdd)
 
@@ -266,7 +266,7 @@ def main():
         found, table = figures(runs)
         write_tables(folder, runs, table, sweep["table"], found["gain_counts_per_v_untrimmed"])
     except (RecordError, ValueError) as error:
-        steps.stop(sweep_run)
+        ngspice.stop(sweep_run)
         print(f"model: {error}", file=sys.stderr)
         return 1
 

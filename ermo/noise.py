@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import steps
+from . import ngspice
 from .tune import column
 from .waveform import RecordError, crossings, within
 
@@ -120,5 +120,5 @@ def frequency_noise(noise_rms, slew, frequency, stages=STAGES):
 def run(folder, header, netlist, root):
     """Runs the noise deck in folder and returns results() and the CPU seconds used."""
     (folder / "noise.sp").write_text(deck(header, netlist, Path(root)))
-    used, _ = steps.simulate(folder, "noise")
+    used, _ = ngspice.simulate(folder, "noise")
     return results((folder / "noise.log").read_text(errors="replace")), used

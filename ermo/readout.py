@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import steps
+from . import clocked, ngspice
 from .waveform import RecordError, read_record, supply
 
 # ----------------------------------------------------------------------------
-# Schedule, in clocks of steps.CLOCK
+# Schedule, in clocks of clocked.CLOCK
 # ----------------------------------------------------------------------------
 # Reset is released half a clock after edge 2, so clock 3 is the first that
 # samples. Clocks 3 to 29 are checked, 1.2 us of simulated time.
@@ -21,8 +21,8 @@ SEED = 11
 FIRST = 3
 LAST = 30
 GUARD = 5e-9
-PHASES = steps.PHASES
-BITS = steps.BITS
+PHASES = clocked.PHASES
+BITS = clocked.BITS
 
 # ----------------------------------------------------------------------------
 # Phase drive
@@ -41,7 +41,7 @@ WIRE = "5f"
 # ----------------------------------------------------------------------------
 RECORD = "readout.dat"
 EDGES = [f"v(d{phase})" for phase in range(PHASES)]
-COLUMNS = steps.OUTPUTS + EDGES
+COLUMNS = clocked.OUTPUTS + EDGES
 
 
 class PatternError(ValueError):
@@ -49,7 +49,7 @@ class PatternError(ValueError):
 
 
 def sample_time(clock):
-    return steps.edge(clock) + steps.SAMPLE_AFTER
+    return clocked.edge(clock) + clocked.SAMPLE_AFTER
 
 
 def stop_time(last):
@@ -75,8 +75,8 @@ def pattern(seed=SEED, first=FIRST, last=LAST):
     toggles = [[] for _ in range(PHASES)]
     for clock, size in zip(range(first + 1, last), sizes):
         for phase in rng.choice(PHASES, size, replace=False):
-            offset = rng.uniform(GUARD, steps.CLOCK - GUARD - EDGE)
-            toggles[phase].append(round(steps.edge(clock - 1) + offset, 12))
+            offset = rng.uniform(GUARD, clocked.CLOCK - GUARD - EDGE)
+            toggles[phase].append(round(clocked.edge(clock - 1) + offset, 12))
     return initial, [sorted(times) for times in toggles]
 
 
@@ -89,15 +89,15 @@ def toggled(initial, toggles, first, last):
     levels = np.zeros((last - first + 1, PHASES), dtype=int)
     for phase, times in enumerate(toggles):
         times = np.asarray(times, dtype=float)
-        slots = np.floor((times - steps.FIRST_EDGE) / steps.CLOCK).astype(int)
-        offsets = times - steps.edge(slots)
-        close = (offsets < GUARD - 1e-12) | (offsets > steps.CLOCK - GUARD - EDGE + 1e-12)
+        slots = np.floor((times - clocked.FIRST_EDGE) / clocked.CLOCK).astype(int)
+        offsets = times - clocked.edge(slots)
+        close = (offsets < GUARD - 1e-12) | (offsets > clocked.CLOCK - GUARD - EDGE + 1e-12)
         if np.any(close):
             raise PatternError(f"ph{phase} toggles at {times[close][0] * 1e9:.2f} ns, within {GUARD * 1e9:g} ns of a clock edge")
         if len(set(slots)) < len(slots):
             raise PatternError(f"ph{phase} toggles twice in one clock, faster than any ring phase")
         for row, clock in enumerate(range(first, last), start=1):
-            levels[row, phase] = (initial[phase] + np.count_nonzero(times < steps.edge(clock))) % 2
+            levels[row, phase] = (initial[phase] + np.count_nonzero(times < clocked.edge(clock))) % 2
     changed = levels[1:] != levels[:-1]
     return [tuple(int(phase) for phase in np.nonzero(row)[0]) for row in changed]
 
@@ -124,11 +124,11 @@ def deck(header, netlist, initial, toggles, last=LAST):
         "ERMO readout: edge detection and count of a seeded phase pattern",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        steps.OPTIONS,
+        clocked.OPTIONS,
         "",
         "* supply, clock and reset",
         "Vdd vdd 0 {vdd}",
-        *steps.clock_and_reset(),
+        *clocked.clock_and_reset(),
         "",
         "* restored phases and their wires",
     ]
@@ -144,10 +144,10 @@ def deck(header, netlist, initial, toggles, last=LAST):
         f"Xreadout {phases} clk rst_n {edges} vdd 0 ermo_readout",
         f"Xadder {edges} {outputs} vdd 0 ermo_adder",
         "",
-        *steps.register_loads(),
+        *clocked.register_loads(),
     ]
-    lines += ["", f".tran {steps.TRAN_STEP:.6g} {stop_time(last):.6g} 0 {steps.MAX_STEP:.6g}", ""]
-    lines += steps.control(COLUMNS, RECORD)
+    lines += ["", f".tran {clocked.TRAN_STEP:.6g} {stop_time(last):.6g} 0 {clocked.MAX_STEP:.6g}", ""]
+    lines += clocked.control(COLUMNS, RECORD)
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -168,7 +168,7 @@ def results(record, vdd, expected, first=FIRST):
         seen = [phase for phase, name in enumerate(EDGES) if np.interp(moment, record["time"], record[name]) > vdd / 2]
         detail = f"edges expected at {list(phases)}, seen at {seen}"
         try:
-            found = steps.counts(record, vdd, clock, clock + 1)[0]
+            found = clocked.counts(record, vdd, clock, clock + 1)[0]
         except RecordError as error:
             wrong.append(f"clock {clock}: {error}, {len(phases)} expected, {detail}")
             continue
@@ -190,7 +190,7 @@ def main(last=LAST):
         vdd = supply()
         text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], initial, toggles, last)
         (folder / "readout.sp").write_text(text)
-        used, waited = steps.simulate(folder, "readout")
+        used, waited = ngspice.simulate(folder, "readout")
         record = read_record(folder / RECORD, COLUMNS, until=stop_time(last))
         wrong = results(record, vdd, expected)
     except (RecordError, KeyError) as error:

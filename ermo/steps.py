@@ -5,24 +5,20 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
-from time import monotonic
 from pathlib import Path
 
 import numpy as np
 
-from . import model
+from . import model, ngspice
+from .clocked import (CLOCK, FIRST_EDGE, MAX_STEP, OPTIONS, OUTPUTS, PHASES, TRAN_STEP, clock_and_reset, control,
+                      counts, edge, register_loads)
 from .tuning import agreement_pct
-from .waveform import RecordError, crossings, read_record, supply
+from .waveform import RecordError, crossings, read_record
 
 # ----------------------------------------------------------------------------
-# Schedule, in clocks of 40 ns
+# Schedule, in clocks
 # ----------------------------------------------------------------------------
-CLOCK = 40e-9
-FIRST_EDGE = 10e-9
-SAMPLE_AFTER = 35e-9
 LEVELS = [1.0, 0.8, 0.6]
 RAMP = 5e-9
 SETTLE = 10
@@ -31,8 +27,6 @@ COUNTED = 100
 # The count takes its new level in the first whole clock after an input
 # step (extracted core, tt), so three clocks between windows are enough.
 GAP = 3
-PHASES = 11
-BITS = 4
 RISES = 3
 
 # Every phase had risen three times by 0.60 us at every corner on the
@@ -40,32 +34,16 @@ RISES = 3
 # clocks of the run.
 START_LIMIT = 1e-6
 
-# ----------------------------------------------------------------------------
-# Simulator settings
-# ----------------------------------------------------------------------------
-# The step is held at 0.1 ns and the supply is on from the operating point.
-# With longer steps, or with a supply ramp, the kit cells' switching edges
-# end the run in "timestep too small". The looser tolerances save about a
-# tenth of the Newton iterations.
-OPTIONS = ".option method=gear klu reltol=2e-3 vntol=1e-5 abstol=1e-11"
-TRAN_STEP = 0.2e-9
-MAX_STEP = 0.1e-9
-
 # Nice levels by which the transient is raised above the bench
 AHEAD = 10
 
 # ----------------------------------------------------------------------------
 # Record columns
 # ----------------------------------------------------------------------------
-OUTPUTS = [f"v(y{bit})" for bit in range(BITS)]
 RESTORED = [f"v(xdut.ph{phase})" for phase in range(PHASES)]
 SUPPLY = ["i(vdd)", "v(vin)", "v(src)"]
 COLUMNS = OUTPUTS + RESTORED + SUPPLY
 SOURCE_RESISTANCE = 100.0
-
-
-def edge(clock):
-    return FIRST_EDGE + clock * CLOCK
 
 
 def windows(opening):
@@ -110,47 +88,6 @@ def source():
     return "pwl(" + " ".join(points) + ")"
 
 
-def control(columns=COLUMNS, record="steps.dat"):
-    names = " ".join(columns)
-    return [
-        ".control",
-        f"save {names}",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"wrdata {record} {names}",
-        "quit",
-        ".endc",
-    ]
-
-
-def clock_and_reset():
-    """Clock through 50 ohm, and reset released half a clock after edge 2."""
-    release = edge(2) + CLOCK / 2
-    return [
-        f"Vclk clksrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} 0.5n 0.5n {CLOCK / 2 - 0.5e-9:.6g} {CLOCK:.6g})",
-        "Rclk clksrc clk 50",
-        f"Vrst rstsrc 0 pwl(0 0 {release:.6g} 0 {release + 0.5e-9:.6g} {{vdd}})",
-        "Rrst rstsrc rst_n 1k",
-    ]
-
-
-def register_loads():
-    lines = [
-        "* decimator input register D pins as load",
-        "* Each adder output drives only the D-input pair of a kit sg13g2_dfrbp_1",
-        "* (0.42/0.13 um each), since D reaches no other device. Whole flip-flops",
-        "* would add their clocked internals to every time step.",
-    ]
-    for bit in range(BITS):
-        lines += [
-            f"XMloadn{bit} db{bit} y{bit} 0   0   sg13_lv_nmos w=0.42u l=0.13u ng=1",
-            f"XMloadp{bit} db{bit} y{bit} vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1",
-        ]
-    return lines
-
-
 def deck(header, netlist, root):
     lines = [
         "ERMO steps: whole modulator at three input levels",
@@ -171,7 +108,7 @@ def deck(header, netlist, root):
         *register_loads(),
     ]
     lines += ["", f".tran {TRAN_STEP:.6g} {STOP:.6g} 0 {MAX_STEP:.6g}", ""]
-    lines += control()
+    lines += control(COLUMNS, "steps.dat")
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -211,22 +148,6 @@ def check_levels(record, first_clock):
         held = average(record["time"], record["v(src)"], edge(first), edge(last))
         if abs(held - level) > 1e-3:
             raise RecordError(f"the input reads {held:.4f} V in the {level:g} V window")
-
-
-def counts(record, vdd, first, last):
-    """Counts decoded from the adder bits sampled in clocks first to last - 1."""
-    moments = np.array([edge(clock) + SAMPLE_AFTER for clock in range(first, last)])
-    if moments[-1] > record["time"][-1]:
-        raise RecordError(f"the record ends before the sample of clock {last - 1}")
-    found = np.zeros(len(moments), dtype=int)
-    for bit, name in enumerate(OUTPUTS):
-        level = np.interp(moments, record["time"], record[name]) / vdd
-        unsure = np.nonzero((level > 0.2) & (level < 0.8))[0]
-        if len(unsure):
-            clock = first + unsure[0]
-            raise RecordError(f"y{bit} reads {level[unsure[0]] * vdd:.3f} V at clock {clock}, between the logic levels")
-        found += (level >= 0.5).astype(int) << bit
-    return [int(value) for value in found]
 
 
 def average(time, values, start, stop):
@@ -292,8 +213,8 @@ def ring_phase(record, moment, frequency, rise, fall, threshold):
     latest, position = -np.inf, None
     for index, name in enumerate(RESTORED):
         found = False
-        for edge, place in (("rise", positions[index]), ("fall", positions[PHASES + index])):
-            edges = crossings(time, record[name], threshold, edge)
+        for direction, place in (("rise", positions[index]), ("fall", positions[PHASES + index])):
+            edges = crossings(time, record[name], threshold, direction)
             edges = edges[edges <= moment]
             if len(edges):
                 found = True
@@ -341,76 +262,11 @@ def model_means(record, vdd, first_clock, sweep, folder, root):
 # Run
 # ----------------------------------------------------------------------------
 
-def start(folder, name="steps", ahead=0):
-    """Starts ngspice on NAME.sp in folder and returns the process and its start time.
-
-    ahead raises the run that many nice levels above this process where the
-    system allows it (as root), and is ignored elsewhere.
-    """
-    def raise_priority():
-        try:
-            os.nice(-ahead)
-        except OSError:
-            pass
-
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   preexec_fn=raise_priority if ahead else None)
-    return process, monotonic()
-
-
-def niceness(run):
-    """Nice level of a running start(), or None once it has ended."""
-    try:
-        return os.getpriority(os.PRIO_PROCESS, run[0].pid)
-    except OSError:
-        return None
-
-
-def finish(folder, run, name="steps"):
-    """Waits for a run of start() and returns the CPU and wall seconds that it used.
-
-    os.wait4 gives the CPU time of this one process, so that runs side by side
-    are timed apart.
-    """
-    process, started = run
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    used, waited = usage.ru_utime + usage.ru_stime, monotonic() - started
-    log_path = folder / f"{name}.log"
-    text = log_path.read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(?:error|timestep too small|aborted).*$", text)
-    if process.returncode != 0 or trouble:
-        raise RecordError(f"ngspice failed ({process.returncode}): {trouble[:2]}, see {log_path}")
-    return used, waited
-
-
-def simulate(folder, name="steps"):
-    """Runs NAME.sp in folder and returns the CPU and wall seconds that ngspice used."""
-    return finish(folder, start(folder, name), name)
-
-
-def stop(run):
-    """Ends a run of start() that is still going, after a failure beside it."""
-    if run is not None and run[0].poll() is None:
-        run[0].kill()
-        run[0].wait()
-
-
-def bench_inputs():
-    """Supply, corner header and netlist that signoff gives a command bench."""
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        raise RecordError(f"{error.args[0]} is not set") from None
-    return supply(), header, netlist
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     root = Path.cwd()
     try:
-        vdd, header, netlist = bench_inputs()
+        vdd, header, netlist = ngspice.bench_inputs()
     except RecordError as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1
@@ -423,10 +279,10 @@ def main():
     sweep_run = None
     try:
         sweep_run = model.start_sweep(folder, header, netlist, root)
-        run = start(folder, ahead=AHEAD)
-        priority = niceness(run)
-        used, waited = finish(folder, run)
-        sweep_used, _ = finish(folder, sweep_run, "tune")
+        run = ngspice.start(folder, "steps", ahead=AHEAD)
+        priority = ngspice.niceness(run)
+        used, waited = ngspice.finish(folder, run, "steps")
+        sweep_used, _ = ngspice.finish(folder, sweep_run, "tune")
         sweep_run = None
         record = read_record(folder / "steps.dat", COLUMNS)
         figures, samples, first_clock = results(record, vdd)
@@ -435,7 +291,7 @@ def main():
         transistor = [figures[f"count_{level:.1f}".replace(".", "v")] for level in LEVELS]
         figures["model_error_pct"] = agreement_pct(transistor, [means[level] for level in LEVELS])
     except (RecordError, ValueError) as error:
-        stop(sweep_run)
+        ngspice.stop(sweep_run)
         print(f"steps: {error}", file=sys.stderr)
         return 1
 

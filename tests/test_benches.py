@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ermo import startup, steps, tune
+from ermo import clocked, ngspice, startup, steps, tune
 from ermo.tuning import nonlinearity_pct
 from ermo.waveform import RecordError, read_record
 
@@ -192,7 +192,7 @@ def steps_record(count_of, starts=0.3e-6, frequency=5e6, current=-1.5e-4, settle
         level[clock >= first - steps.GAP] = value
     value = np.array([count_of(lev, number) for lev, number in zip(level, clock)])
     record = {"time": time}
-    for bit in range(steps.BITS):
+    for bit in range(clocked.BITS):
         record[f"v(y{bit})"] = VDD * ((value >> bit) & 1)
     for phase in range(steps.PHASES):
         moment = np.clip(time - starts - phase * 1e-9, 0.0, None)
@@ -329,9 +329,9 @@ def test_steps_transient_runs_where_priority_cannot_be_raised(tmp_path, monkeypa
     def refuse(increment):
         raise PermissionError("not permitted")
 
-    monkeypatch.setattr(steps.os, "nice", refuse)
+    monkeypatch.setattr(ngspice.os, "nice", refuse)
     (tmp_path / "divider.sp").write_text("divider\nV1 in 0 1\nR1 in out 1k\nR2 out 0 1k\n.op\n.end\n")
-    run = steps.start(tmp_path, "divider", ahead=steps.AHEAD)
-    used, waited = steps.finish(tmp_path, run, "divider")
+    run = ngspice.start(tmp_path, "divider", ahead=steps.AHEAD)
+    used, waited = ngspice.finish(tmp_path, run, "divider")
     assert run[0].returncode == 0
     assert used >= 0 and waited >= 0

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ermo import readout, steps
+from ermo import clocked, readout, steps
 from ermo.readout import FIRST, LAST, PatternError, toggled
 from ermo.waveform import RecordError, read_record
 
@@ -110,8 +110,8 @@ def test_deck_drives_the_pattern():
     sampled = np.array(levels[1:]).T
     changed = np.diff(np.vstack([np.zeros(readout.PHASES), sampled]), axis=0) != 0
     assert [tuple(np.nonzero(row)[0]) for row in changed] == toggled(initial, toggles, FIRST, LAST)
-    assert steps.OPTIONS in text
-    assert f".tran {steps.TRAN_STEP:.6g} {readout.stop_time(LAST):.6g} 0 {steps.MAX_STEP:.6g}" in text
+    assert clocked.OPTIONS in text
+    assert f".tran {clocked.TRAN_STEP:.6g} {readout.stop_time(LAST):.6g} 0 {clocked.MAX_STEP:.6g}" in text
     assert "wrdata readout.dat " + " ".join(readout.COLUMNS) in text
 
 
