@@ -7,7 +7,7 @@ CONFIG  = signoff/ermo.toml
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test sim tune startup modes readout steps model cic reset logic flow signoff crossings layout plot curves clean
+.PHONY: setup test sim tune startup modes readout steps model cic reset logic flow signoff crossings layout plot curves idle clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -16,8 +16,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # main job: the model at one corner, its figures and its SNDR and spectrum plots
+# The bench's progress lines are followed from its log, which signoff keeps.
+SIM_LOG = build/sim/spec/model/$(CORNER)/command.log
+
 sim: layout
-	ERMO_CURVES=1 signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/sim
+	ERMO_CURVES=1 signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/sim & run=$$!; \
+	  tail -F -n +1 --pid=$$run $(SIM_LOG) 2>/dev/null | grep --line-buffered ' done'; \
+	  wait $$run
 	$(PYTHON) -m ermo.plots --model build/sim/spec/model/$(CORNER) --out build/sim
 
 # steps is the whole modulator on transistors, over an hour a corner
@@ -44,13 +49,27 @@ build/layout/ermo_vco.gds: layout/ermo_vco.tcl layout/finish.py
 plot: build/layout/ermo_vco.gds
 	$(KLAYOUT_PYTHON) layout/finish.py --plot $< doc/ermo_vco_layout.png
 
-# datasheet curves, committed: tune at every corner on both netlists, the model at tt
+# datasheet curves, committed: tune at every corner on both netlists, the model's
+# SNDR from -100 to 0 dBFS at both ratios at tt
 curves: layout
 	signoff sim $(CONFIG) tune --corner tt,slow_cold,fast_hot --samples 0 -j 3 --schematic --out build/curves/schematic
 	signoff sim $(CONFIG) tune --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/curves/extracted
 	ERMO_CURVES=1 signoff sim $(CONFIG) model --corner tt --samples 0 --out build/curves/model
 	$(PYTHON) -m ermo.plots --schematic build/curves/schematic --extracted build/curves/extracted \
 	  --model build/curves/model/spec/model/tt --out doc
+
+# idle-tone map, committed: CORNER=NAME for one corner, every corner
+# side by side otherwise
+IDLE_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt slow_cold fast_hot)
+
+idle: layout
+	$(MAKE) -j $(words $(IDLE_CORNERS)) $(IDLE_CORNERS:%=idle-%)
+	$(PYTHON) -m ermo.idle plot $(foreach corner,$(IDLE_CORNERS),build/idle/$(corner)/spec/model/$(corner)) \
+	  --out doc/idle.png
+
+idle-%: layout
+	signoff sim $(CONFIG) model --corner $* --samples 0 --out build/idle/$*
+	$(PYTHON) -m ermo.idle map build/idle/$*/spec/model/$*
 
 # crossings of the specification's ranges, run outside CI
 crossings: layout

@@ -1,6 +1,6 @@
 ERMO noise: one ring stage at its crossing, 0.8 V input
 * ============================================================================
-* noise.sp  Output noise of one biased delay cell
+* noise.sp  Noise of one biased delay cell and its rails
 * ============================================================================
 * ermo/noise.py adds the corner header, the netlist and the block schematics
 * after the title line. KLU stays off, since it breaks .noise.
@@ -43,6 +43,13 @@ print all
 echo "== single-ended"
 noise v(outp) vsrc dec 10 1e5 1e11 1
 print all
+* rail noise over the band, input-referred
+* noise leaves its totals plot current, so setplot previous reaches the spectrum.
+echo "== input"
+noise v(top,bot) vsrc dec 10 1 1e5 1
+print all
+setplot previous
+print frequency inoise_spectrum
 quit
 .endc
 .end

@@ -13,7 +13,7 @@ from .waveform import read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 DECIMATOR = ["rtl/ermo_cic.sv"]
-MODEL = ["rtl/ermo_ring_model.sv"]
+MODEL = ["rtl/ermo_ring_model.sv", "rtl/ermo_input_noise.sv"]
 LIMIT = 600
 
 

@@ -13,7 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .spectrum import CLOCK, POINTS
+from .spectrum import CLOCK, POINTS, dynamic_range_db
+from .sweep import zero_crossing
 from .tune import LEVELS
 from .tuning import fit_line, nonlinearity_pct
 
@@ -100,6 +101,19 @@ def plot_tuning(curves, path):
     save(figure, path)
 
 
+def curve_figures(amplitudes, values):
+    """(dynamic range from the -60 dBFS point, 0 dB crossing) of one ratio's curve."""
+    points = dict(zip(amplitudes, values))
+    if len(points) != len(amplitudes):
+        raise PlotError("sndr.csv holds an amplitude twice at one ratio")
+    if -60.0 not in points:
+        raise PlotError("sndr.csv holds no -60 dBFS point")
+    try:
+        return dynamic_range_db(points[-60.0]), zero_crossing(points)
+    except ValueError as error:
+        raise PlotError(f"sndr.csv: {error}") from None
+
+
 def plot_sndr(table, path):
     figure, axis = plt.subplots(figsize=SIZE)
     for ratio in RATIOS:
@@ -107,9 +121,12 @@ def plot_sndr(table, path):
         if np.count_nonzero(chosen) < 2:
             raise PlotError(f"sndr.csv holds {np.count_nonzero(chosen)} runs at OSR {ratio}, fewer than 2")
         order = np.argsort(table["amplitude_dbfs"][chosen])
+        amplitudes, values = table["amplitude_dbfs"][chosen][order], table["sndr_db"][chosen][order]
+        dynamic_range, crossing = curve_figures(amplitudes, values)
         band = CLOCK / ratio / 2e3
-        axis.plot(table["amplitude_dbfs"][chosen][order], table["sndr_db"][chosen][order], marker="o",
-                  label=f"OSR {ratio}, {band:.1f} kHz band")
+        axis.plot(amplitudes, values, marker="o", markersize=3,
+                  label=f"OSR {ratio}, {band:.1f} kHz band: DR {dynamic_range:.1f} dB, 0 dB at {crossing:.1f} dBFS")
+    axis.axhline(0.0, color="gray", linewidth=0.7)
     axis.set_xlabel("input amplitude (dBFS)")
     axis.set_ylabel("SNDR (dB)")
     axis.grid(alpha=0.3)
@@ -128,6 +145,37 @@ def plot_spectrum(table, ratio, path):
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("power (dBFS)")
     axis.grid(alpha=0.3, which="both")
+    save(figure, path)
+
+
+def plot_idle(rows, found, path):
+    """Floor against count fraction, whole count and both narrow zones, every corner and amplitude."""
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    amplitudes = sorted({row["amplitude_dbfs"] for row in rows})
+    figure, axes = plt.subplots(1, 3, sharey=True, figsize=(SIZE[0] * 1.25, SIZE[1]),
+                                gridspec_kw={"width_ratios": [3, 1, 1]})
+    views = [(-0.25, 0.75, "whole count"), (-0.02, 0.02, "near 0"), (0.48, 0.52, "near 1/2")]
+    styles = ["-", "--", ":", "-."]
+    for number, corner in enumerate(corners):
+        for style, dbfs in zip(styles, amplitudes):
+            chosen = [row for row in rows if row["corner"] == corner and row["amplitude_dbfs"] == dbfs]
+            # fractions above 3/4 are drawn below 0, so both zones lie inside the axis
+            shifted = sorted(((row["count_fraction"] + 0.25) % 1.0 - 0.25, row["floor_db"]) for row in chosen)
+            fraction, floor = np.array(shifted).T
+            worst, _, _, width = found[(corner, dbfs)]
+            label = f"{corner}, {dbfs:g} dBFS (worst {worst:.1f} dB, {width:.4f} counts under 74 dB)"
+            for axis in axes:
+                axis.plot(fraction, floor, style, color=f"C{number}", linewidth=0.8, marker=".", markersize=2,
+                          label=label if axis is axes[0] else None)
+    for axis, (low, high, title) in zip(axes, views):
+        axis.axhline(74.0, color="gray", linewidth=0.7)
+        axis.set_xlim(low, high)
+        axis.set_title(title, fontsize="small")
+        axis.set_xlabel("count fraction")
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize="x-small")
+    axes[0].set_ylabel("in-band floor (dB below full scale)")
+    axes[0].legend(fontsize="xx-small", loc="lower center")
     save(figure, path)
 
 

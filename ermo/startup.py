@@ -7,7 +7,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from .waveform import RecordError, crossings, period, read_record, supply
 

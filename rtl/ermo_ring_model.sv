@@ -9,6 +9,8 @@
 // White frequency noise of one-sided density sf (Hz^2/Hz) integrated over one
 // clock of 1/fs gives a phase increment of variance sf / (2 fs) cycles^2,
 // because the two-sided density sf / 2 is integrated over a time of 1/fs.
+// The rails' low-frequency noise, floor + flicker / f (V^2/Hz), is added to
+// vin ahead of the polynomial, so it stays input-referred as .noise gives it.
 module ermo_ring_model #(
     parameter int CHANNEL = 0
 ) (
@@ -32,6 +34,8 @@ module ermo_ring_model #(
     real sf;                        // Hz^2/Hz, an estimate from .noise
     real start;                     // cycles, ring phase at the first clock
     int  seed;
+    real floor;                     // V^2/Hz, input-referred, an estimate from .noise
+    real flicker;                   // V^2, input-referred 1/f term, an estimate too
 
     // Nominal values from the model bench at tt on the extracted core
     task automatic nominal();
@@ -44,21 +48,23 @@ module ermo_ring_model #(
         sf    = 0.0554;
         start = 0.0;
         seed  = 1;
+        floor   = 0.0;
+        flicker = 0.0;
     endtask
 
     // ------------------------------------------------------------------------
     // Parameter file
     // ------------------------------------------------------------------------
     // Every key must appear once, so a short or garbled file stops the run.
-    string names [0:5];
-    bit    seen  [0:5];
+    string names [0:7];
+    bit    seen  [0:7];
 
     task automatic load(input string path);
         int    fd, got, line_number, index;
         string line, key;
         real   v [0:PHASES-1];
 
-        names = '{"poly", "rise", "fall", "sf", "start", "seed"};
+        names = '{"poly", "rise", "fall", "sf", "start", "seed", "floor", "flicker"};
         foreach (seen[i]) seen[i] = 1'b0;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "ermo_ring_model: cannot open %s", path);
@@ -89,14 +95,19 @@ module ermo_ring_model #(
             end else begin
                 got = $sscanf(line, "%s %f", key, v[0]);
                 if (got != 2) $fatal(1, "%s:%0d: %s needs a value", path, line_number, key);
-                if (index == 3) sf = v[0];
-                else start = v[0];
+                case (index)
+                    3: sf = v[0];
+                    4: start = v[0];
+                    6: floor = v[0];
+                    default: flicker = v[0];
+                endcase
             end
         end
         $fclose(fd);
         foreach (seen[i])
             if (!seen[i]) $fatal(1, "%s: no %s line", path, names[i]);
         if (sf < 0.0) $fatal(1, "%s: sf is negative", path);
+        if (floor < 0.0 || flicker < 0.0) $fatal(1, "%s: floor or flicker is negative", path);
     endtask
 
     // ------------------------------------------------------------------------
@@ -148,18 +159,24 @@ module ermo_ring_model #(
         return wrapped >= 0.5 ? 64'(longint'((wrapped - 1.0) * FRACTION)) : 64'(longint'(wrapped * FRACTION));
     endfunction
 
+    // Input noise
+    real input_noise, volts;
+
+    ermo_input_noise source (.clk(clk), .noise(input_noise));
+
     initial begin
         string path;
         nominal();
         if ($value$plusargs("model=%s", path)) load(path);
         seed = seed + 7919 * CHANNEL;
+        source.configure(floor, flicker, seed);
         spread = $sqrt(sf / (2.0 * CLOCK));
         if (spread > 0.0) fill_normal();
         for (int k = 0; k < PHASES; k++) begin
             if (rise[k] < -0.25 || rise[k] > 0.25 || fall[k] < -0.25 || fall[k] > 0.25)
                 $fatal(1, "ermo_ring_model: an offset of phase %0d lies beyond a quarter cycle", k);
-            edge_at[k] = cycles(k / 22.0 + rise[k]) >> 32;
-            width[k]   = cycles(0.5 + fall[k] - rise[k]) >> 32;
+            edge_at[k] = 32'(cycles(k / 22.0 + rise[k]) >> 32);
+            width[k]   = 32'(cycles(0.5 + fall[k] - rise[k]) >> 32);
         end
         foreach (ones[pattern]) ones[pattern] = 4'($countones(pattern));
     end
@@ -184,9 +201,11 @@ module ermo_ring_model #(
             // sample is still in sampled
             y <= ones[levels ^ sampled];
 
-            hertz = ((((poly[0] * vin + poly[1]) * vin + poly[2]) * vin + poly[3]) * vin + poly[4]) * vin + poly[5];
+            // input_noise stays exactly 0.0 when floor and flicker are zero
+            volts = vin + input_noise;
+            hertz = ((((poly[0] * volts + poly[1]) * volts + poly[2]) * volts + poly[3]) * volts + poly[4]) * volts + poly[5];
             if (hertz < 0.0 || hertz >= CLOCK / 2.0)
-                $fatal(1, "ermo_ring_model: %g Hz at %g V lies outside 0 to fs / 2", hertz, vin);
+                $fatal(1, "ermo_ring_model: %g Hz at %g V lies outside 0 to fs / 2", hertz, volts);
             step = hertz / CLOCK;
 
             if (spread > 0.0) begin

@@ -1,12 +1,14 @@
 # ============================================================================
-# test_model.py  Ring model, edge offsets, noise estimate and start phase
+# test_model.py  Ring model, edge offsets and start phase
 # ============================================================================
 from pathlib import Path
+
+import subprocess
 
 import numpy as np
 import pytest
 
-from ermo import model, noise, steps, tune
+from ermo import model, steps, tune
 from ermo.tuning import agreement_pct
 from ermo.waveform import RecordError
 
@@ -20,11 +22,12 @@ SLOW_HZ = CLOCK / 44
 
 
 def counts(folder, level=0.8, clocks=120, poly=(0, 0, 0, 0, 0, SLOW_HZ), rise=None, fall=None,
-           sf=0.0, seed=1, start=0.01, name="run"):
+           sf=0.0, seed=1, start=0.01, name="run", floor=0.0, flicker=0.0):
     """Counts of the model, the first of them after reset, one a clock."""
     rise = np.zeros(11) if rise is None else rise
     fall = np.zeros(11) if fall is None else fall
-    model.write_parameters(folder / "model.txt", poly, rise, fall, sf, start=start, seed=seed)
+    model.write_parameters(folder / "model.txt", poly, rise, fall, sf, start=start, seed=seed,
+                           floor=floor, flicker=flicker)
     (folder / "stimulus.txt").write_text(f"0 {level} 0 0 0\n")
     program = model.compile_bench(folder, ROOT, 1)
     model.run_bench(folder, program, [f"+model={folder / 'model.txt'}", f"+stimulus={folder / 'stimulus.txt'}",
@@ -33,7 +36,7 @@ def counts(folder, level=0.8, clocks=120, poly=(0, 0, 0, 0, 0, SLOW_HZ), rise=No
 
 
 # ----------------------------------------------------------------------------
-# Model in Icarus
+# Model in Verilator
 # ----------------------------------------------------------------------------
 
 def test_mean_count_is_22_f_over_fs(tmp_path):
@@ -77,6 +80,40 @@ def test_seed_repeats_and_noise_off_is_exact(tmp_path):
     assert first != quiet
 
 
+def test_input_noise_seeds_repeat(tmp_path):
+    poly = (0, 0, 0, 0, 10.0e6, -3.0e6)
+    noisy = {"poly": poly, "clocks": 400, "floor": 2e-12, "flicker": 2e-9}
+    first = counts(tmp_path, seed=3, name="first", **noisy)
+    assert first == counts(tmp_path, seed=3, name="again", **noisy)
+    assert first != counts(tmp_path, seed=4, name="other", **noisy)
+    assert first != counts(tmp_path, clocks=400, poly=poly, seed=3, name="quiet")
+
+
+def test_input_noise_goes_through_the_tuning_slope(tmp_path):
+    # 10 mV rms a clock on a 10 MHz/V line moves the phase by 0.004 cycles
+    # rms a clock, so a block of 1000 clocks sums 22 x that x sqrt(1000)
+    # counts rms, 7.74 counts^2, plus about 1/6 from the two ends' rounding.
+    slope, sigma, block = 10.0e6, 10e-3, 1000
+    found = counts(tmp_path, clocks=400 * block, poly=(0, 0, 0, 0, slope, -3.0e6), floor=2 * sigma ** 2 / CLOCK)
+    sums = np.sum(np.reshape(found, (-1, block)), axis=1)
+    expected = 22 ** 2 * block * (slope * sigma / CLOCK) ** 2 + 1 / 6
+    assert np.var(sums) == pytest.approx(expected, rel=0.3)
+    assert np.mean(sums) / block == pytest.approx(22 * (slope * 0.8 - 3.0e6) / CLOCK, abs=1e-3)
+
+
+def test_icarus_counts_as_verilator(tmp_path):
+    poly = (0, 0, 0, 0, 10.0e6, -3.0e6)
+    expected = counts(tmp_path, clocks=300, poly=poly, name="verilated")
+    program = tmp_path / "model_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), *(str(ROOT / name) for name in model.SOURCES)],
+                   check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(program), f"+model={tmp_path / 'model.txt'}",
+                           f"+stimulus={tmp_path / 'stimulus.txt'}", "+counts=icarus.txt", "+clocks=300"],
+                          cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0 and "$finish called" in done.stdout
+    assert [int(value) for value in (tmp_path / "icarus.txt").read_text().split()] == expected
+
+
 @pytest.mark.parametrize("case", ["model_short.txt", "model_garbled.txt", "model_absent.txt"])
 def test_bad_parameter_file_fails(tmp_path, case):
     (tmp_path / "stimulus.txt").write_text("0 0.8 0 0 0\n")
@@ -84,6 +121,24 @@ def test_bad_parameter_file_fails(tmp_path, case):
     with pytest.raises(RecordError):
         model.run_bench(tmp_path, program, [f"+model={CASES / case}", f"+stimulus={tmp_path / 'stimulus.txt'}",
                                             "+counts=run.txt", "+clocks=10"], "bad")
+
+
+@pytest.mark.parametrize("change", [("floor ", None), ("flicker ", None), ("floor ", "floor -1e-14")])
+def test_input_noise_keys_are_required(tmp_path, change):
+    counts(tmp_path, clocks=10, name="good")
+    key, replacement = change
+    lines = [line if not line.startswith(key) else replacement
+             for line in (tmp_path / "model.txt").read_text().splitlines()]
+    (tmp_path / "bad.txt").write_text("\n".join(line for line in lines if line is not None) + "\n")
+    program = model.compile_bench(tmp_path, ROOT, 1)
+    with pytest.raises(RecordError):
+        model.run_bench(tmp_path, program, [f"+model={tmp_path / 'bad.txt'}", f"+stimulus={tmp_path / 'stimulus.txt'}",
+                                            "+counts=run.txt", "+clocks=10"], "bad")
+
+
+def test_negative_input_noise_is_refused(tmp_path):
+    with pytest.raises(ValueError):
+        model.write_parameters(tmp_path / "model.txt", np.zeros(6), np.zeros(11), np.zeros(11), 0.0, floor=-1e-14)
 
 
 def test_short_word_file_fails(tmp_path):
@@ -159,38 +214,6 @@ def test_ring_phase_needs_edges():
     record = ring_record(4e6, 2e-6)
     with pytest.raises(RecordError):
         steps.ring_phase(record, 1e-9, 4e6, np.zeros(11), np.zeros(11), VDD / 2)
-
-
-# ----------------------------------------------------------------------------
-# Noise estimate
-# ----------------------------------------------------------------------------
-
-def test_frequency_noise_known_answer():
-    # 1 mV over 1e8 V/s is 10 ps an edge, and 22 edges give 2.2e-21 s^2.
-    assert noise.frequency_noise(1e-3, 1e8, 5e6) == pytest.approx(2 * 5e6 ** 3 * 22 * 1e-22, rel=1e-12)
-    with pytest.raises(ValueError):
-        noise.frequency_noise(0.0, 1e8, 5e6)
-
-
-def test_crossing_slew_of_a_sine():
-    time = np.arange(0.0, 2e-6, 0.1e-9)
-    record = {"time": time, "v(xdut.p0)": 0.4 + 0.2 * np.sin(2 * np.pi * 3e6 * time),
-              "v(xdut.n0)": 0.4 - 0.2 * np.sin(2 * np.pi * 3e6 * time)}
-    assert noise.crossing_slew(record, 0.0, 2e-6) == pytest.approx(0.4 * 2 * np.pi * 3e6, rel=1e-3)
-
-
-def test_noise_log_is_read():
-    found = noise.results((CASES / "model_noise.log").read_text())
-    assert found["differential"] == pytest.approx(2.5e-4)
-    assert found["single-ended"] == pytest.approx(1.5e-4)
-    assert found["single-ended_feed_share"] == pytest.approx((2 * 3e-5 ** 2 + 4e-5 ** 2) / 1.5e-4 ** 2)
-    assert found["point"]["bias"] == pytest.approx(0.2846)
-
-
-def test_noise_log_without_total_fails():
-    text = (CASES / "model_noise.log").read_text().replace("onoise_total = 1.5e-04", "")
-    with pytest.raises(RecordError):
-        noise.results(text)
 
 
 # ----------------------------------------------------------------------------

@@ -76,6 +76,15 @@ def test_small_tone_beside_large_dc(osr):
     assert dynamic_range_db(sndr) == pytest.approx(74.0, abs=0.2)
 
 
+@pytest.mark.parametrize("osr", [512, 256])
+@pytest.mark.parametrize("sndr", [-12.0, 0.0, 3.0])
+def test_tone_under_the_noise(osr, sndr):
+    # The 0 dB crossing of the curves reads tones at and under the noise.
+    amplitude = FULL_SCALE * 10 ** (-88 / 20)
+    record, tone = tone_and_noise(osr, amplitude=amplitude, sndr=sndr, offset=4.4, seed=7)
+    assert sndr_db(record, osr, tone) == pytest.approx(sndr, abs=0.1)
+
+
 def test_tone_power_is_half_amplitude_squared():
     tone = tone_bin(512)
     _, power = spectrum(words(5.0 + sine(tone, 0.8 * cic_response(bin_frequency(tone, 512), 512))), 512)
