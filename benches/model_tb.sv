@@ -68,9 +68,11 @@ module model_tb;
     // ------------------------------------------------------------------------
     always #(PERIOD / 2) clk = ~clk;
 
+    // Released with a nonblocking write, so that the input process on the
+    // same falling edge sees reset still low in every simulator.
     initial begin
         repeat (RESET_CLOCKS) @(negedge clk);
-        rst_n = 1'b1;
+        rst_n <= 1'b1;
     end
 
     always @(posedge clk) if (rst_n) ticks <= ticks + 1;

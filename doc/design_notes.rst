@@ -1149,3 +1149,117 @@ configurations and every figure equal to that of c45e871. Its steps runs
 started 4.6 to 5.3 minutes in and took 64.0 / 59.2 / 67.0 CPU minutes, its
 tune runs up to 21.2 minutes of wall time, and the main configuration ended
 72.6 minutes in.
+
+7.9 Noise over the band
+-----------------------
+
+The white frequency-noise estimate of section 7.2 integrates .noise from
+100 kHz up, so none of the band's own noise reached the model, and the
+dynamic range it gave (91.0, 90.9 and 88.0 dB at OSR 512) was quantization
+and white noise alone. The noise bench now runs a third .noise, of the rail
+voltage v(top,bot) referred to the input source, from 1 Hz to 100 kHz, and
+the model bench fits its density as a white floor plus a 1/f term. The
+table below gives the fit at each corner, from the model bench's own runs
+(``signoff sim signoff/ermo.toml model --corner CORNER --samples 0``,
+schematic delay cell, extracted ermo_vco for the sweep). Every figure is an
+input-referred estimate from .noise, and full scale is a 0.2 V peak sine.
+
+=========== ============ =========== ============ ============ ============ ============
+Corner      Floor        Flicker     Density      Density      In band,     In band,
+            (V^2/Hz)     (V^2)       at 10 Hz     at 1 kHz     OSR 512      OSR 256
+=========== ============ =========== ============ ============ ============ ============
+tt          2.46e-16     2.59e-11    1.61 uV/rtHz 162 nV/rtHz  12.9 uV rms  13.2 uV rms
+slow_cold   1.66e-16     1.12e-11    1.06 uV/rtHz 107 nV/rtHz  8.6 uV rms   8.8 uV rms
+fast_hot    2.85e-16     3.59e-11    1.89 uV/rtHz 190 nV/rtHz  15.2 uV rms  15.4 uV rms
+=========== ============ =========== ============ ============ ============ ============
+
+The band runs from the first bin that the SNDR counts (47.7 Hz at OSR 512,
+95.4 Hz at OSR 256) to its edge. The two terms meet near 100 kHz, so the 1/f
+term holds the whole band, and flicker is 89 to 94% of the rail noise power
+from 1 Hz to 100 kHz. The latch PMOS (13 / 0.7 um) of all eleven cells give
+about 32% of it each side, and the skip PMOS (2.5 / 0.7 um) about 7.5% each.
+The rppd feed resistors make noise in this run and give 1.8 to 3.4% of it.
+
+ermo_input_noise (rtl/ermo_input_noise.sv) adds both terms to the model's
+input ahead of the tuning polynomial. The white part is one draw a clock of
+variance floor fs / 2, and the 1/f part is eight first-order filtered white
+sources, one a decade from 1 Hz to 10 MHz, each of variance flicker ln 10,
+which sum to flicker / f within 0.25 dB between 3 Hz and 3 MHz. A unit test
+runs the generator for 2^22 clocks and finds each part within 1 dB of its
+target from 1 kHz to 1 MHz, and more than 3 dB off against a target twice
+or half as large. The draws are seeded and equal in Icarus and Verilator.
+
+With the flicker term the dynamic range at OSR 512 reads 79.3, 82.4 and
+77.8 dB at tt, slow_cold and fast_hot, against 89.4, 89.5 and 86.9 dB from
+the same draws without it. The smallest margin, 3.8 dB at fast_hot, is
+above the 3 dB at which the latch and skip PMOS would have grown at the
+same W/L, so the circuit is unchanged.
+
+7.10 Bracketed peak and SNDR curves
+-----------------------------------
+
+The peak SNDR was the best of five amplitudes from -12 to -0.5 dBFS, and at
+tt and slow_cold that best point was the -12 dBFS end of the grid, so the
+true peak lay outside it. The sign-off grid now runs from -30 to -3 dBFS in
+3 dB steps and -0.5 dBFS, and the peak is the best point that has a grid
+point on each side. A best point at either end stops the bench with an
+error that names the end (ermo/sweep.py). The model bench runs above read
+68.5 dB at -9 dBFS, 57.2 dB at -21 dBFS and 72.9 dB at -3 dBFS at tt,
+slow_cold and fast_hot, so the stretch row of 56 dB is now met at every
+corner.
+
+``make curves`` and ``make sim`` sweep -100 to 0 dBFS at both ratios and
+give the amplitude at which SNDR rises through 0 dB. In the curves run at
+tt (``make sim``) that is -80.1 dBFS at OSR 512 and -79.2 dBFS at OSR 256,
+against 79.3 and 79.4 dB from the -60 dBFS tone, within 0.8 dB. The curves
+run draws other noise for the grid's tones than the sign-off run, because
+each channel has a seed of its own, so its peak (68.7 dB) differs from the
+sign-off figure by 0.1 dB.
+
+7.11 Idle tones
+---------------
+
+The loop is first order and not dithered, so where the input's mean count
+lies close to a whole number or a half, its idle tone falls into the band.
+``make idle`` maps the in-band floor (SNDR less the tone's level) of the
+model at OSR 512 with a -60 dBFS and a -45 dBFS tone on DC levels that span
+one whole count at each corner, on a 0.02-count grid with 0.0005-count
+steps within 0.02 of a whole count and of a half. Section 9 of the datasheet
+gives the map and the figures.
+
+7.12 Planted model fault on the new figures
+-------------------------------------------
+
+The feed-width patch was run again on a patched copy with the band noise in
+the model and the bracketed grid (``signoff sim signoff/ermo.toml model
+--corner tt,slow_cold,fast_hot --samples 0`` in a copy with the patch and
+its layout). It read 75.1, 78.5 and 73.9 dB at OSR 512, 72.3, 76.8 and
+73.2 dB at OSR 256, and a peak SNDR of 53.1, 54.3 and 51.3 dB. The only row
+it fails is dynamic_range_512 at fast_hot, by 0.09 dB, which a change of
+noise draws can undo, so it stays a listed miss and no [[fault]] is aimed
+at it. The quartered ring current raises the input-referred flicker
+density by about 3 dB, which the lower gain partly hides.
+
+A slip that moves a model figure with margin is the latch drawn at the
+kit's minimum length with the same W/L (2.4 / 0.13 and 0.97 / 0.13 um,
+tests/faults/latch_length.patch, schematic and layout). Its devices keep
+their strength, but their gate area falls 29 times and their flicker noise
+rises in proportion. On a patched copy the model read 68.3, 74.8 and
+65.7 dB at OSR 512, 5.7 dB under the limit at tt and 8.3 dB at fast_hot,
+and its [[fault]] in signoff/ermo.toml is aimed at dynamic_range_512. The
+sndr_peak row and the model bench of signoff/ermo_vco.toml, which only held
+the feed fault, are gone, so that configuration no longer repeats the
+nominal model runs.
+
+7.13 Model in Verilator
+-----------------------
+
+With eight 1/f sources a clock, one OSR 512 channel (2.1 million clocks)
+took 152 CPU s in Icarus, against 30 s before. The model bench therefore
+builds its testbench in Verilator (``verilator --binary --timing``), once a
+run folder for each channel count, in 10 to 21 CPU s. A channel then takes
+about 1.4 CPU s with the noise on, and a whole sign-off model run about 5.5
+CPU minutes, of which the ngspice tune sweep takes 4 to 5, against 11 to 13
+before. The reset test and the bench around the model stay in Icarus, and
+the steps bench's noiseless model runs use the same Verilator build. Icarus
+and Verilator give identical noiseless counts.
