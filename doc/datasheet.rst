@@ -113,13 +113,15 @@ Mean count at 0.6 V                      2.35        1.39        3.45           
 Count span, whole modulator              3.55        3.18        4.16        3.0 (tt), 2.0    extracted
 Power at 1.0 V input (uW)                223                                 at most 360 (tt) extracted
 Model against transistors (% of span)    0.28        0.00        0.24        at most 1.0      model
-DR, OSR 512, 2 mismatch samples (dB)     89.6, 90.0  89.1, 90.0  87.7, 88.9  at least 74      model
-Peak SNDR, OSR 512 (dB)                  72.8        52.4        80.1        at least 48      model
-Dynamic range, OSR 512 (dB)              91.0        90.9        88.0        at least 74      model
-Dynamic range, OSR 256 (dB)              86.7        82.3        83.6        at least 64      model
+DR, OSR 512, 2 mismatch samples (dB)     CI_MM_TT    CI_MM_SC    CI_MM_FH    at least 74      model
+Peak SNDR, OSR 512 (dB)                  68.5        57.2        72.9        at least 48      model
+Amplitude of the peak (dBFS)             -9          -21         -3                           model
+Dynamic range, OSR 512 (dB)              79.3        82.4        77.8        at least 74      model
+Dynamic range, OSR 256 (dB)              79.4        80.1        77.7        at least 64      model
 Offset, count at 0.8 V, untrimmed        4.12        2.99        5.54                         model
 Gain (counts per volt), untrimmed        8.88        7.96        10.42                        model
 Frequency noise S_f (Hz^2/Hz), estimate  0.055       0.036       0.146                        estimate
+Input noise at 1 kHz (nV/rtHz), estimate 162         107         190                          estimate
 Start-up time at 0.6 V (us)              1.18        1.64        1.12        at most 10       extracted
 Decimator words against the reference    0 of 2242                           0                logic
 Unknown output bits after reset          0                                   0                logic
@@ -130,33 +132,64 @@ Router violations                        0                                   0  
 ======================================== =========== =========== =========== ================ =========
 
 The transistor rows come from the whole ``.ci/run`` of commit 8ef4dae
-(``signoff run signoff/ermo.toml``, extracted core), the tune mismatch range at slow_cold from ``signoff sim
-signoff/ermo.toml tune --corner slow_cold`` with 10 samples, run once outside
-CI. The model rows, the model's agreement with the transistors and the
-mismatch samples come from the whole ``.ci/run`` of commit c45e871, whose
-transistor figures equal those of 8ef4dae. The run of 02465c0 gave the same
-figures. The decimator rows come from
-``signoff sim signoff/ermo.toml cic``, ``reset``, ``logic`` and ``flow``. The
-stretch rows (peak SNDR of 56 dB at OSR 512 and dynamic range of 70 dB at
-OSR 256) are met at tt and fast_hot, and peak SNDR misses at slow_cold.
+(``signoff run signoff/ermo.toml``, extracted core), the tune mismatch range
+at slow_cold from ``signoff sim signoff/ermo.toml tune --corner slow_cold``
+with 10 samples, run once outside CI. The model rows come from the model
+bench (``signoff sim signoff/ermo.toml model --corner CORNER --samples 0``
+at commit a8c71a0) and equal those of the whole ``.ci/run`` recorded in the
+README, which also gives the mismatch samples and the model's agreement
+with the transistors. The decimator rows come from ``signoff sim
+signoff/ermo.toml cic``, ``reset``, ``logic`` and ``flow``. The stretch rows
+(peak SNDR of 56 dB at OSR 512 and dynamic range of 70 dB at OSR 256) are
+met at every corner.
 
-Peak SNDR is the best of five amplitudes from -12 to -0.5 dBFS (full scale
-is a 0.2 V peak sine about 0.8 V) on a prime bin near 11 kHz, and dynamic
-range is 60 dB plus the SNDR of a -60 dBFS tone. Both use a 4096-point
-Blackman-Harris FFT of the decimated words after the first eight, with the
-record mean removed and every bin divided by the CIC's response at its
-frequency. Bins 0 to 3 and the tone's bins plus and minus 3 are left out.
-Peak SNDR is limited by the tuning nonlinearity. At slow_cold the best
-amplitude is -12 dBFS, and a -0.5 dBFS tone reads 44.7 dB.
+Peak SNDR is the best point of a grid from -30 to -3 dBFS in 3 dB steps and
+-0.5 dBFS (full scale is a 0.2 V peak sine about 0.8 V) on a prime bin near
+11 kHz, and the best point must have a grid point on each side. Dynamic
+range is 60 dB plus the SNDR of a -60 dBFS tone on a 0.8 V level. Both use a
+4096-point Blackman-Harris FFT of the decimated words after the first
+eight, with the record mean removed and every bin divided by the CIC's
+response at its frequency. Bins 0 to 3 and the tone's bins plus and minus 3
+are left out. The locked dynamic range rows are read at 0.8 V alone. Other
+DC levels can place the idle tone in band (section 9).
 
-The frequency noise is an estimate. ngspice has no periodic noise analysis,
-so S_f = 2 f^3 sigma_T^2 is taken from .noise of one delay cell held at its
+4.1 Noise
+---------
+
+The model carries three noise terms, each an estimate from .noise, because
+ngspice has no periodic noise analysis. The first is a white frequency
+noise S_f = 2 f^3 sigma_T^2 from .noise of one delay cell held at its
 crossing (0.8 V input, biased through the rppd feed), with the period
 jitter sigma_T^2 as 22 times the edge jitter, the output noise over the
-ring's slew at the crossing. The feed resistors give 9.3% of the
-single-ended output noise power at tt and cancel in the differential
-output that the estimate uses. At these levels the dynamic range is set by
-quantization.
+ring's slew at the crossing. The others are the rails' low-frequency noise,
+from an input-referred .noise of the rail voltage of the same network from
+1 Hz to 100 kHz, fitted as a white floor plus a 1/f term and added to the
+model's input. The table below gives them from the model bench runs named
+above. The in-band rms runs from the first bin that the SNDR counts to the
+band edge.
+
+=============================================== =========== =========== ===========
+Figure, input-referred estimate                 tt          slow_cold   fast_hot
+=============================================== =========== =========== ===========
+Density at 10 Hz (uV/rtHz)                      1.61        1.06        1.89
+Density at 1 kHz (nV/rtHz)                      162         107         190
+White floor (nV/rtHz)                           15.7        12.9        16.9
+In band, OSR 512, 47.7 Hz to 24.4 kHz (uV rms)  12.9        8.6         15.2
+In band, OSR 256, 95.4 Hz to 48.8 kHz (uV rms)  13.2        8.8         15.4
+=============================================== =========== =========== ===========
+
+The 1/f term holds the whole band, and most of it comes from the latch and
+skip PMOS of the delay cells. The table below gives the dynamic range with
+and without the 1/f term, from the same runs and the same noise draws.
+
+================================ =========== =========== ===========
+Dynamic range (dB)               tt          slow_cold   fast_hot
+================================ =========== =========== ===========
+OSR 512, with the 1/f term       79.3        82.4        77.8
+OSR 512, without it              89.4        89.5        86.9
+OSR 256, with the 1/f term       79.4        80.1        77.7
+OSR 256, without it              85.3        82.1        82.8
+================================ =========== =========== ===========
 
 5. Decimator
 ============
@@ -197,11 +230,14 @@ with and without --schematic (``make curves``).
 
 .. image:: tuning.png
 
-The SNDR against input amplitude at both ratios, and one spectrum at each
-ratio (-0.5 dBFS tone), come from the model at tt (``ERMO_CURVES=1 signoff
-sim signoff/ermo.toml model --corner tt --samples 0``, ``make curves``). Its
-figures equal those of the CI run at tt, whose sign-off runs leave out the
-OSR 256 curve but draw the same noise.
+The SNDR against input amplitude from -100 to 0 dBFS at both ratios, and
+one spectrum at each ratio (-0.5 dBFS tone), come from the model at tt
+(``ERMO_CURVES=1 signoff sim signoff/ermo.toml model --corner tt --samples
+0``, ``make curves``). SNDR rises through 0 dB at -80.1 dBFS at OSR 512 and
+-79.2 dBFS at OSR 256, against a dynamic range of 79.3 and 79.4 dB from the
+-60 dBFS tone of the same run, so the two readings agree within 0.8 dB.
+The curves run gives each tone a noise seed of its own, so its peak
+(68.7 dB) differs from the sign-off grid's by 0.1 dB.
 
 .. image:: sndr.png
 
@@ -237,3 +273,43 @@ Under mismatch at slow_cold the restorer delay spreads from 6.94 to 9.76 ns
 and the restored duty cycle from 49.2 to 51.8% (tune with 10 samples on the
 extracted core, run once outside CI). A fixed delay per phase is a static
 phase offset, which the model carries as its edge offsets.
+
+9. Idle tones
+=============
+
+The loop is first order and not dithered, so its in-band floor depends on
+where the input's mean count falls between two whole counts. Where the
+fraction lies close to 0 or one half, the idle tone of the quantizer moves
+into the band and the floor falls. The locked dynamic range rows are read
+at 0.8 V alone, which puts the mean count at 4.12, 2.99 and 5.54 at tt,
+slow_cold and fast_hot. The map below gives the in-band floor (SNDR less
+the tone's level) of the model at OSR 512 with a -60 dBFS and a -45 dBFS
+tone, on DC levels that span one whole count around 0.8 V at each corner
+(``make idle``, the model bench and ``python3 -m ermo.idle`` at each
+corner). The table below gives its worst floor and the width of the zones
+under 74 dB.
+
+=========== =========== =================== ============ =================== ============
+Corner      Tone        Worst floor         At count     Zones under 74 dB   At DC level
+            (dBFS)      (dB)                fraction     (counts in all)     (V)
+=========== =========== =================== ============ =================== ============
+tt          -60         65.5                0.9995       0.0065              0.786
+tt          -45         69.7                0.9905       0.0185              0.785
+slow_cold   -60         62.7                0.0000       0.0065              0.801
+slow_cold   -45         68.4                0.0070       0.0185              0.802
+fast_hot    -60         66.8                0.0005       0.0065              0.845
+fast_hot    -45         71.4                0.0115       0.0110              0.846
+=========== =========== =================== ============ =================== ============
+
+The zones lie within about 0.01 counts of a whole count, and near one half
+the floor only touches 74 dB. At slow_cold the 0.8 V level itself sits at a
+count fraction of 0.992, inside the -45 dBFS zone, where the floor reads
+70.0 dB, while the -60 dBFS tone of the dynamic range row reads 82.9 dB
+there. The map comes from ``make idle`` at commit a8c71a0, 412 model
+channels of 4104 words a corner, about 11 CPU minutes a corner with the
+model bench's own sweep. A DC level that stays in such a zone over
+temperature meets a floor several dB under the dynamic range rows, and a
+dither that breaks the idle tone is a design change for a later mode.
+
+.. image:: idle.png
+

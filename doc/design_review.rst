@@ -16,8 +16,13 @@ one case on the spectrum measurement. A review of the first circuit, with
 short runs of its benches on the schematic at tt, slow_cold and fast_hot,
 added findings 11 to 16 in section 3. A review of the drawn core, with
 mismatch runs at seeds the project does not use and tune and startup at
-two further crossings, added findings 17 to 26 in section 4. No limit of
-the specification was eased by any fix.
+two further crossings, added findings 17 to 26 in section 4. A review of the
+model and of the plan for the I/Q pair, with .noise of the noise bench down
+to 1 Hz and reruns of the model on CI's parameters, added findings 27 to 36.
+Findings 27 to 30, 34 and 36 concern the single channel and are in
+section 5. Findings 31 to 33 and 35 shape the I/Q pair, which is later
+work, and are recorded with it. No limit of the specification was eased by
+any fix.
 
 2. Findings
 ===========
@@ -344,3 +349,94 @@ the pending list with them.
      - The README's block table gives the present cell and its skip ports,
        and the notes name restorer_delay as a project row.
      - The README, section 2, and the design notes, sections 5.2 and 6.
+
+5. Review of the model
+======================
+
+The rows below use the columns of section 2. The figures come from model
+bench runs (``signoff sim signoff/ermo.toml model --corner CORNER --samples
+0``) on the extracted core, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The noise estimate integrates .noise of one cell from 100 kHz up, so
+       none of the band's flicker noise reaches the model. An input-referred
+       .noise of the rail voltage from 1 Hz puts 13.2, 8.8 and 15.5 uV rms in
+       the OSR 512 band at tt, slow_cold and fast_hot, and the datasheet's
+       dynamic range of 88 to 91 dB is quantization and white noise only.
+     - Headline figure overstated by 8 to 11 dB
+     - The noise bench runs that .noise from 1 Hz, the model bench fits a
+       white floor plus a 1/f term, and ermo_input_noise adds both to the
+       model's input as seeded sources, labelled estimates. The dynamic
+       range at OSR 512 now reads 79.3, 82.4 and 77.8 dB, and 89.4, 89.5
+       and 86.9 dB without the flicker term. The smallest margin, 3.8 dB at
+       fast_hot, is above 3 dB, so no device grew.
+     - The model rows at every corner and dynamic_range_512_mismatch, the
+       unit tests of tests/test_input_noise.py (the generator's spectrum
+       within 1 dB of its target over 1 kHz to 1 MHz, and not within it at
+       a factor of 2) and tests/test_noise.py (the fit), the latch-length
+       fault, and the datasheet, section 4.1. Design notes, section 7.9.
+   * - 28
+     - The best SNDR at tt and slow_cold lay at -12 dBFS, the lowest point
+       of the sweep, so the true peak lay outside it, and the SNDR curve had
+       no point between -60 and -12 dBFS.
+     - Peak figure unbracketed
+     - Peak SNDR is the best point of a grid from -30 to -0.5 dBFS that has
+       a point on each side, and a best point at either end stops the
+       bench. ``make curves`` sweeps -100 to 0 dBFS at both ratios and
+       gives the amplitude where SNDR rises through 0 dB.
+     - tests/test_sweep.py (a best point at either end fails, both
+       orders, ties), the sndr_peak rows, and the curves of the datasheet,
+       section 6, with the 0 dB crossing beside the dynamic range.
+   * - 29
+     - The README gave CI's 76.6 minutes without the specification's
+       30-minute aim, and ``make sim`` printed nothing for 11.8 minutes.
+     - Misleading documents and main job
+     - The README states the aim, the measured time and its cause, and the
+       model bench prints a line as its noise run, its sweep and each ratio
+       end, which ``make sim`` shows.
+     - The README, section 1.1, and a run of ``make sim`` at tt, which
+       printed its four lines and took 5.8 minutes.
+   * - 30
+     - ermo/model.py, ermo/noise.py and ermo/readout.py imported the
+       transient bench for its ngspice helpers, and it imported the model
+       back.
+     - Import circle
+     - The helpers that start, wait for and check an ngspice run and read
+       signoff's environment are in ermo/ngspice.py, and the clock and
+       deck parts that the readout and steps benches share are in
+       ermo/clocked.py. No module of ermo/ imports ermo/steps.py.
+     - Reading the imports of ermo/ (only ermo/steps.py and the tests name
+       steps).
+   * - 34
+     - On the old grid the slow_cold best point was the grid's end, and the
+       feed-width fault, caught only by sndr_peak at fast_hot at the
+       -12 dBFS end, would escape a wider grid.
+     - Breaks the fault check
+     - The grid reaches -30 dBFS, and the feed fault was run again on the
+       new figures at every corner. It fails dynamic_range_512 at fast_hot
+       by 0.09 dB only, so it stays a listed miss. The latch drawn at the
+       kit's minimum length with the same W/L takes dynamic_range_512 5.7
+       and 8.3 dB under its limit at tt and fast_hot, and is the planted
+       model fault. The design is unchanged.
+     - The faults check of signoff/ermo.toml (latch_length), the pending
+       row fault_feed_width, and the design notes, section 7.12.
+   * - 36
+     - At slow_cold the 0.8 V level sits at a count of 3.00, where the
+       undithered loop's idle tone enters the band and the in-band floor at
+       -45 dBFS falls to 70 dB.
+     - Field risk, not seen by the locked rows
+     - ``make idle`` maps the in-band floor at -60 and -45 dBFS over one
+       whole count at each corner. The locked rows stay at 0.8 V, and the
+       datasheet says so. A dither is a design change for a later mode.
+     - The map, its worst floors and the widths of the zones under 74 dB
+       in the datasheet, section 9.
+

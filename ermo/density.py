@@ -4,11 +4,9 @@
 """One-sided noise density of a record, averaged in log-spaced bands, and its
 worst departure from a target density."""
 
-from pathlib import Path
-
 import numpy as np
 
-from .waveform import RecordError
+from .waveform import RecordError, read_numbers
 
 SEGMENT = 2 ** 15
 PER_DECADE = 3
@@ -16,16 +14,7 @@ PER_DECADE = 3
 
 def read_samples(path, count):
     """Exactly count finite samples, one a line."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no samples")
-    samples = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        try:
-            samples.append(float(line))
-        except ValueError:
-            raise RecordError(f"{path}:{number}: '{line.strip()}' is not a sample") from None
-    samples = np.array(samples)
+    samples = np.array(read_numbers(path, float, "sample"))
     if len(samples) != count:
         raise RecordError(f"{path}: {len(samples)} samples, not {count}")
     if not np.all(np.isfinite(samples)):

@@ -31,7 +31,7 @@ import numpy as np
 from . import ngspice, noise, spectrum, tune
 from .sweep import bracketed_peak, zero_crossing
 from .tuning import fit_line, polynomial
-from .waveform import RecordError, read_record
+from .waveform import RecordError, read_numbers, read_record
 
 CLOCK = spectrum.CLOCK
 WORDS = spectrum.SKIP + spectrum.POINTS
@@ -224,15 +224,7 @@ def convert(folder, root, osr, amplitudes, name, parameters="model.txt"):
 
 
 def read_words(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no words")
-    words = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        try:
-            words.append(int(line))
-        except ValueError:
-            raise RecordError(f"{path}:{number}: '{line.strip()}' is not a word") from None
+    words = read_numbers(path, int, "word")
     if len(words) < WORDS:
         raise RecordError(f"{path}: {len(words)} words, fewer than {WORDS}")
     return words

@@ -69,6 +69,20 @@ def read_record(path, columns, until=None):
     return record
 
 
+def read_numbers(path, parse, what):
+    """One number a line, parsed by parse; a missing file or an unreadable line fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no {what}s")
+    numbers = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        try:
+            numbers.append(parse(line))
+        except ValueError:
+            raise RecordError(f"{path}:{number}: '{line.strip()}' is not a {what}") from None
+    return numbers
+
+
 def supply():
     """The corner's supply voltage, as signoff gives it to a bench."""
     text = os.environ.get("SIGNOFF_VDD")

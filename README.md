@@ -46,12 +46,15 @@ schematic delay cell's .noise, and are given in the extracted columns.
 | Count span, whole modulator | | 3.55 | | 3.18 | | 4.16 | at least 3.0 (tt), 2.0 | steps |
 | Power at 1.0 V input (uW) | | 223 | | 168 | | 297 | at most 360 (tt) | steps |
 | Input current at 0.6 / 1.0 V (uA) | 36.8 / 116.4 | 36.9 / 116.5 | 22.6 / 95.4 | 22.7 / 95.6 | 59.0 / 146.0 | 59.0 / 146.0 | | tune |
-| Peak SNDR, OSR 512 (dB), model | | 72.8 | | 52.4 | | 80.1 | at least 48 | model |
-| Dynamic range, OSR 512 (dB), model | | 91.0 | | 90.9 | | 88.0 | at least 74 | model |
-| Dynamic range, OSR 256 (dB), model | | 86.7 | | 82.3 | | 83.6 | at least 64 | model |
+| Peak SNDR, OSR 512 (dB), model | | 68.5 at -9 dBFS | | 57.2 at -21 dBFS | | 72.9 at -3 dBFS | at least 48 | model |
+| Dynamic range, OSR 512 (dB), model | | 79.3 | | 82.4 | | 77.8 | at least 74 | model |
+| Dynamic range, OSR 256 (dB), model | | 79.4 | | 80.1 | | 77.7 | at least 64 | model |
+| Dynamic range, OSR 512, without the 1/f term (dB), model | | 89.4 | | 89.5 | | 86.9 | | model |
 | Frequency noise S_f (Hz^2/Hz), estimate | | 0.055 | | 0.036 | | 0.146 | | model |
+| Input noise at 10 Hz / 1 kHz (nV/rtHz), estimate | | 1610 / 162 | | 1060 / 107 | | 1890 / 190 | | model |
+| Input noise in band, OSR 512 / 256 (uV rms), estimate | | 12.9 / 13.2 | | 8.6 / 8.8 | | 15.2 / 15.4 | | model |
 | Model against transistors (% of span) | | 0.28 | | 0.00 | | 0.24 | at most 1.0 | steps |
-| Dynamic range, OSR 512, 2 mismatch samples (dB), model | | 89.6, 90.0 | | 89.1, 90.0 | | 87.7, 88.9 | at least 74 | model |
+| Dynamic range, OSR 512, 2 mismatch samples (dB), model | | CI_MM_TT | | CI_MM_SC | | CI_MM_FH | at least 74 | model |
 
 The schematic tune and startup figures come from `signoff sim
 signoff/ermo.toml BENCH --corner tt,slow_cold,fast_hot --samples 0
@@ -68,10 +71,12 @@ with the schematic readout and adder. The whole modulator has not been run
 on the schematic of the present ring cell. The input currents come from
 the tune runs of `signoff sim signoff/ermo.toml tune --corner CORNER
 --samples 0`, with and without --schematic, read by the tune bench's
-post-processing from the drop across the 100 ohm source. The model rows,
-the model against transistors and the mismatch samples come from the CI
-runs of c45e871 and 02465c0 below, which gave the same figures (design
-notes, sections 7.3 and 7.8). The decimator's benches gave no
+post-processing from the drop across the 100 ohm source. The model rows
+come from the model bench (`signoff sim signoff/ermo.toml model --corner
+CORNER --samples 0` at commit a8c71a0, design notes, sections 7.9 and
+7.10), and the CI run below gave the same figures. Every noise figure is an
+input-referred estimate from .noise. The model against transistors and the
+mismatch samples come from the CI run below. The decimator's benches gave no
 mismatch in 2242 words against the Python reference (cic), no unknown
 output bit after reset (reset), no failure in the bench around the model
 (logic), and a worst setup slack of 29.54 ns, a worst hold slack of
@@ -167,6 +172,7 @@ The decimator and the model are SystemVerilog, under `rtl/`.
 |---|---|---|
 | ermo_cic | clk rst_n osr_sel count[3:0] data[31:0] valid | third-order CIC, unsigned 31-bit registers, 512 (osr_sel low) or 256 with the word shifted left by three |
 | ermo_ring_model | clk rst_n vin (real) y[3:0] | real-number model of ermo_modulator: ring phase from the tuning polynomial plus white frequency noise, 22 edge offsets, the readout's sample, XOR and count |
+| ermo_input_noise | clk noise (real) | seeded input-referred noise of the ring's rails, a white floor plus a 1/f term from eight filtered sources, one a decade from 1 Hz to 10 MHz |
 
 ## 3 Layout
 
@@ -231,8 +237,8 @@ that failed is on the pending list.
 
 The commands below set up a fresh machine, run the model at typical with
 its inputs from the extracted core, and pass the unit tests. The project
-also needs Icarus Verilog and, for the flow bench, OpenROAD-flow-scripts in
-`$FLOW_HOME`.
+also needs Verilator 5 for the model, Icarus Verilog for the decimator's
+benches and, for the flow bench, OpenROAD-flow-scripts in `$FLOW_HOME`.
 
 ```
 make setup sim
@@ -241,9 +247,13 @@ make test
 
 `make layout` builds the drawn core, which both sign-off configurations
 read, and `make plot` renders its plot. `make sim` runs the model bench at
-the corner given by `CORNER` (tt by default) in about 10 CPU minutes, prints
-peak SNDR and dynamic range at both ratios, and writes the SNDR and spectrum
-plots to `build/sim`. `make tune`, `make startup`, `make modes`, `make
+the corner given by `CORNER` (tt by default) in about 6 CPU minutes, prints
+a line as its noise run, its tune sweep and each ratio end, then peak SNDR,
+dynamic range and the 0 dB crossing of an amplitude sweep from -100 to
+0 dBFS at both ratios, and writes the SNDR and spectrum plots to
+`build/sim`. `make idle` maps the idle-tone floor over one count at every
+corner (or at `CORNER`), about 11 CPU minutes a corner, and draws
+`doc/idle.png`. `make tune`, `make startup`, `make modes`, `make
 readout`, `make model` and `make steps` run one bench at that corner, and
 `make steps` is the whole modulator on transistors, over an hour a corner.
 `make cic`, `make reset`, `make logic` and `make flow` run the decimator's
