@@ -113,7 +113,7 @@ Mean count at 0.6 V                      2.35        1.39        3.45           
 Count span, whole modulator              3.55        3.18        4.16        3.0 (tt), 2.0    extracted
 Power at 1.0 V input (uW)                223                                 at most 360 (tt) extracted
 Model against transistors (% of span)    0.28        0.00        0.24        at most 1.0      model
-DR, OSR 512, 2 mismatch samples (dB)     CI_MM_TT    CI_MM_SC    CI_MM_FH    at least 74      model
+DR, OSR 512, 2 mismatch samples (dB)     79.1, 79.2  82.1, 82.3  77.7, 77.8  at least 74      model
 Peak SNDR, OSR 512 (dB)                  68.5        57.2        72.9        at least 48      model
 Amplitude of the peak (dBFS)             -9          -21         -3                           model
 Dynamic range, OSR 512 (dB)              79.3        82.4        77.8        at least 74      model

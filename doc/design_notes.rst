@@ -1263,3 +1263,26 @@ CPU minutes, of which the ngspice tune sweep takes 4 to 5, against 11 to 13
 before. The reset test and the bench around the model stay in Icarus, and
 the steps bench's noiseless model runs use the same Verilator build. Icarus
 and Verilator give identical noiseless counts.
+
+7.14 CI run with the band noise
+-------------------------------
+
+The whole .ci/run of commit 4cd0649 on a clean clone with eight cores took
+83.1 minutes (4,983 s) and 472.9 CPU minutes, with exit status 0 and
+SIGNOFF PASS from both configurations. signoff/ermo.toml met its 25 rows
+and caught comb_delay and latch_length, and signoff/ermo_vco.toml met its
+four rows and caught inverted_restorer and the strap fault. The model rows
+equal those of sections 7.9 and 7.10, and the six mismatch samples read
+79.1 and 79.2 dB at tt, 82.1 and 82.3 dB at slow_cold and 77.7 and 77.8 dB
+at fast_hot at OSR 512. The latch-length fault read 68.3, 74.8 and 65.7 dB.
+
+The model runs cost 6.8 to 8.4 CPU minutes each in CI, where they shared
+the machine with the main configuration's 16 slots, against 11 to 13 before,
+and the drawn core's configuration runs no model bench now. The whole run
+used 67 CPU minutes less than that of 02465c0 (76.6 minutes), but ended 6.5
+minutes later. Its steps runs took 59 to 67 CPU minutes of ngspice in 63 to
+71 minutes of wall time, 4 minutes more than before, and the main
+configuration plants its faults only after its last row, so the three model
+runs of latch_length (4.3 to 5.5 minutes side by side) follow the last
+steps run and set the end of CI. A watcher in .ci/run (ermo/runtimes.py)
+now prints the CPU and wall minutes of every run, which the README lists.

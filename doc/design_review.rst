@@ -269,10 +269,13 @@ the pending list with them.
        slots a core so that steps starts behind the three startup runs,
        and sign-off model runs leave out the OSR 256 amplitude curve. The
        whole .ci/run of c45e871 took 80.3 minutes, its steps runs starting
-       5.3 to 6.8 minutes in, and that of 02465c0 took 76.6 minutes.
-     - The CI time table in the README, with the CPU and wall minutes and
-       the nice level of each steps run. The design notes, sections 4.6,
-       7.7 and 7.8.
+       5.3 to 6.8 minutes in, and that of 02465c0 took 76.6 minutes. With
+       the band noise, the model in Verilator and the latch-length fault,
+       the whole .ci/run of 4cd0649 took 83.1 minutes and 472.9 CPU
+       minutes.
+     - The CI time table in the README, with the CPU and wall minutes of
+       every run and the nice level of each steps run. The design notes,
+       sections 4.6, 7.7, 7.8 and 7.14.
    * - 18
      - On two cores one slot runs two steps runs back to back, past the
        120-minute CI limit.
