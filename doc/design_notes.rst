@@ -1255,14 +1255,25 @@ nominal model runs.
 -----------------------
 
 With eight 1/f sources a clock, one OSR 512 channel (2.1 million clocks)
-took 152 CPU s in Icarus, against 30 s before. The model bench therefore
-builds its testbench in Verilator (``verilator --binary --timing``), once a
-run folder for each channel count, in 10 to 21 CPU s. A channel then takes
-about 1.4 CPU s with the noise on, and a whole sign-off model run about 5.5
-CPU minutes, of which the ngspice tune sweep takes 4 to 5, against 11 to 13
-before. The reset test and the bench around the model stay in Icarus, and
-the steps bench's noiseless model runs use the same Verilator build. Icarus
-and Verilator give identical noiseless counts.
+took 152 CPU s in Icarus, against 30 s before, on the tt parameters of a
+model bench run with a trial floor of 2e-14 V^2/Hz and flicker term of
+2.6e-11 V^2 (timed outside CI on an otherwise idle machine). The model
+bench therefore builds its testbench in Verilator (``verilator --binary
+--timing``, one build thread), once a run folder for each channel count, in
+10 to 21 CPU s. A channel then takes about 1.4 CPU s with the noise on, and
+a whole sign-off model run about 5.5 CPU minutes (``make sim`` at tt used
+6.0 CPU minutes with the curves), of which the ngspice tune sweep takes 4
+to 5, against 11 to 13 before. The reset test and the bench around the
+model stay in Icarus, and the steps bench's noiseless model runs use the
+same Verilator build. A unit test finds identical noiseless counts in
+Icarus and Verilator at a constant input.
+
+The model testbench released reset with a blocking write on the falling
+edge at which its input process also runs, and that process tested reset.
+Icarus ran the input process first and Verilator last, so the tone started
+one clock apart in the two simulators. Reset is now released with a
+nonblocking write, and both see reset still low on that edge. The model
+figures in Verilator did not move.
 
 7.14 CI run with the band noise
 -------------------------------

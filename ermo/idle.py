@@ -164,10 +164,6 @@ def summary(rows):
 # Model runs
 # ----------------------------------------------------------------------------
 
-def stimulus_line(volts, dbfs):
-    return f"{model.RATIOS[OSR]} {volts:.9f} {model.amplitude_v(dbfs):.9e} {model.tone_frequency(OSR):.9e} {model.WORDS}\n"
-
-
 def batches(channels, size=BATCH):
     """(width, [(channels, padded)]) in equal batches of at most size.
 
@@ -192,15 +188,14 @@ def run_map(folder, root, corner, values, jobs=1, batch=BATCH):
 
     channels = [(fraction, volts, dbfs) for fraction, _, volts in dc_levels(poly, values) for dbfs in AMPLITUDES]
     width, groups = batches(channels, batch)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    built = model.BUILD_CPU["seconds"]
     program = model.compile_bench(work, root, width)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    build_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    build_cpu = model.BUILD_CPU["seconds"] - built
 
     def simulate(index):
         name = f"batch{index}"
         padded = groups[index][1]
-        (work / f"{name}_stimulus.txt").write_text("".join(stimulus_line(volts, dbfs) for _, volts, dbfs in padded))
+        (work / f"{name}_stimulus.txt").write_text("".join(model.stimulus_line(OSR, volts, dbfs) for _, volts, dbfs in padded))
         return model.run_bench(work, program, [f"+model={parameters}", f"+stimulus={work / f'{name}_stimulus.txt'}",
                                                f"+out={name}"], name)
 

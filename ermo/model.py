@@ -166,7 +166,7 @@ def compile_bench(folder, root, channels):
         BUILT[key] = program
         return program
 
-    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--top-module", "model_tb",
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module", "model_tb",
                f"-GCHANNELS={channels}", "-Mdir", str(build), "-o", "model_tb"]
     command += [str(Path(root) / name) for name in SOURCES]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -209,12 +209,15 @@ def amplitude_v(dbfs):
     return spectrum.FULL_SCALE_V * 10 ** (dbfs / 20)
 
 
+def stimulus_line(osr, offset_v, dbfs):
+    """One channel of model_tb: a tone near 11 kHz on a DC level, WORDS words long."""
+    return f"{RATIOS[osr]} {offset_v:.9f} {amplitude_v(dbfs):.9e} {tone_frequency(osr):.9e} {WORDS}\n"
+
+
 def convert(folder, root, osr, amplitudes, name, parameters="model.txt"):
     """Runs one channel per amplitude at one ratio and returns {dbfs: words} and CPU seconds."""
     stimulus = folder / f"{name}_stimulus.txt"
-    frequency = tone_frequency(osr)
-    stimulus.write_text("".join(
-        f"{RATIOS[osr]} {OFFSET_V:.6f} {amplitude_v(dbfs):.9e} {frequency:.9e} {WORDS}\n" for dbfs in amplitudes))
+    stimulus.write_text("".join(stimulus_line(osr, OFFSET_V, dbfs) for dbfs in amplitudes))
     program = compile_bench(folder, root, len(amplitudes))
     used = run_bench(folder, program, [f"+model={folder / parameters}", f"+stimulus={stimulus}", f"+out={name}"], name)
     words = {}

@@ -15,7 +15,6 @@ periodic noise analysis, so both are estimates.
 """
 
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -337,14 +336,3 @@ def run(folder, header, netlist, root):
     (folder / "noise.sp").write_text(deck(header, netlist, Path(root)))
     used, _ = ngspice.simulate(folder, "noise")
     return results((folder / "noise.log").read_text(errors="replace")), used
-
-
-# ----------------------------------------------------------------------------
-# Band noise of a finished run
-# ----------------------------------------------------------------------------
-
-if __name__ == "__main__":
-    for log in sys.argv[1:]:
-        print(f"# {log}")
-        for line in band_report(band_noise(section(Path(log).read_text(errors="replace"), "input"))):
-            print(f"#   {line}")
