@@ -1297,3 +1297,15 @@ configuration plants its faults only after its last row, so the three model
 runs of latch_length (4.3 to 5.5 minutes side by side) follow the last
 steps run and set the end of CI. A watcher in .ci/run (ermo/runtimes.py)
 now prints the CPU and wall minutes of every run, which the README lists.
+
+After that run the model testbench's stimulus line was shared with the
+idle map and Verilator builds on one thread. The whole .ci/run of commit
+d609b42 then took 76.4 minutes (4,584 s) and 444.8 CPU minutes, with exit
+status 0, SIGNOFF PASS from both configurations and every row figure equal
+to that of 4cd0649 (values.csv of both configurations compared). Its steps
+runs took 56 to 63 CPU minutes of ngspice in 57 to 64 minutes of wall time,
+its nine model runs 5.8 to 7.4 CPU minutes each, and the latch-length
+fault's model runs ended CI 76.4 minutes in. The 6.7-minute difference
+from 4cd0649 lies in the steps runs' share of the machine, not in the
+work done.
+

@@ -272,7 +272,7 @@ the pending list with them.
        5.3 to 6.8 minutes in, and that of 02465c0 took 76.6 minutes. With
        the band noise, the model in Verilator and the latch-length fault,
        the whole .ci/run of 4cd0649 took 83.1 minutes and 472.9 CPU
-       minutes.
+       minutes, and that of d609b42 76.4 minutes and 444.8 CPU minutes.
      - The CI time table in the README, with the CPU and wall minutes of
        every run and the nice level of each steps run. The design notes,
        sections 4.6, 7.7, 7.8 and 7.14.

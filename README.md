@@ -100,28 +100,29 @@ start limit, three clocks separate the windows, and a run is 341 clocks
 (13.65 us). Its time limit is 110 minutes of wall time a corner. The
 transient runs ten nice levels above the other sign-off runs where the
 system allows it (as root), and the bench prints the level it had. The
-table below gives its runs in the whole `.ci/run` of commit 4cd0649, on a
+table below gives its runs in the whole `.ci/run` of commit d609b42, on a
 clean clone with eight cores, with the extracted core and the schematic
 readout and adder.
 
 | Corner | ngspice CPU minutes | Wall minutes | Nice | Limit | Started, minutes into CI | Every phase started by |
 |---|---|---|---|---|---|---|
-| tt | 64.0 | 68.2 | -10 | 110 | 5.0 | 0.479 us |
-| slow_cold | 59.0 | 63.2 | -10 | 110 | 5.3 | 0.601 us |
-| fast_hot | 67.0 | 71.2 | -10 | 110 | 6.0 | 0.339 us |
+| tt | 60.6 | 61.6 | -10 | 110 | 5.5 | 0.479 us |
+| slow_cold | 55.9 | 57.0 | -10 | 110 | 5.8 | 0.601 us |
+| fast_hot | 62.9 | 63.9 | -10 | 110 | 6.3 | 0.339 us |
 
 ### 1.1 CI time
 
 The specification aims CI at 30 minutes. The whole `.ci/run` of commit
-4cd0649 took 83.1 minutes (4,983 s) on a clean clone with eight cores and
-ended with exit status 0, and its processes used 472.9 CPU minutes (user
+d609b42 took 76.4 minutes (4,584 s) on a clean clone with eight cores and
+ended with exit status 0, and its processes used 444.8 CPU minutes (user
 and system time that `.ci/run` prints). The aim is missed because the three
-steps runs of the whole modulator on transistors take 59 to 67 CPU minutes
+steps runs of the whole modulator on transistors take 56 to 63 CPU minutes
 each, and each is one ngspice process that no core count shortens. The kit
 cells stop ngspice with "timestep too small" at any step longer than
 0.1 ns (design review, finding 13), so the aim cannot be met while the
 whole modulator runs on transistors at every corner. A two-core machine
-would need about four hours, past the 120-minute CI limit.
+would need about three and three quarter hours, past the 120-minute CI
+limit.
 
 CI runs both sign-off configurations side by side. signoff starts the runs
 of a configuration in the order of its rows, so the 13 tune and 3 startup
@@ -137,14 +138,14 @@ course of the run.
 
 | Step | Minutes into CI |
 |---|---|
-| Tools, unit tests and layout done | 0.7 |
-| Steps runs start | 5.0 to 6.0 |
-| Main configuration's tune runs end (13, side by side) | 17.7 to 21.6 |
-| Main configuration's model runs end (9) | 39.1 to 47.3 |
-| signoff/ermo_vco.toml spec ends | 53.5 |
-| signoff/ermo_vco.toml faults end, SIGNOFF PASS | 60.9 |
-| Last steps run (fast_hot) ends, signoff/ermo.toml spec ends | 77.3 |
-| signoff/ermo.toml faults end, SIGNOFF PASS | 83.0 |
+| Tools, unit tests and layout done | 0.9 |
+| Steps runs start | 5.5 to 6.3 |
+| Main configuration's tune runs end (13, side by side) | 17.6 to 22.0 |
+| Main configuration's model runs end (9) | 37.5 to 43.7 |
+| signoff/ermo_vco.toml spec ends | 48.0 |
+| signoff/ermo_vco.toml faults end, SIGNOFF PASS | 53.2 |
+| Last steps run (fast_hot) ends, signoff/ermo.toml spec ends | 70.4 |
+| signoff/ermo.toml faults end, SIGNOFF PASS | 76.4 |
 
 signoff/ermo.toml met all 25 rows and caught both of its faults
 (comb_delay, and latch_length, whose patched core read 68.3 / 74.8 /
@@ -162,83 +163,85 @@ build/signoff every 2 s, so a figure can be short by up to one sample. The
 CPU minutes of a steps run hold its transient and the tune sweep and
 model runs beside it, and those of a model run its sweep, noise run and
 Verilator builds and runs. Runs that shared the machine with the 16 slots
-of the main configuration took three to nine times longer in wall time
+of the main configuration took three to eleven times longer in wall time
 than in CPU time.
 
 | Run | CPU minutes | Wall minutes | Started, minutes in |
 |---|---|---|---|
-| ermo/cells/ermo_vco | 0.4 | 0.4 | 0.8 |
-| ermo_vco/cells/ermo_vco | 0.3 | 0.3 | 0.8 |
-| ermo_vco/drc | 0.5 | 0.3 | 0.8 |
-| ermo_vco/spec/tune/tt | 5.7 | 51.3 | 1.1 |
-| ermo_vco/spec/tune/slow_cold | 5.4 | 50.9 | 1.1 |
-| ermo_vco/spec/tune/fast_hot | 6.5 | 52.4 | 1.1 |
-| ermo/spec/tune/tt | 5.9 | 17.2 | 1.2 |
-| ermo/spec/tune/tt_sample_2 | 6.2 | 18.0 | 1.2 |
-| ermo/spec/tune/tt_sample_6 | 6.0 | 17.5 | 1.2 |
-| ermo/spec/tune/fast_hot | 6.9 | 20.4 | 1.2 |
-| ermo/spec/tune/tt_sample_3 | 5.9 | 17.3 | 1.2 |
-| ermo/spec/tune/tt_sample_4 | 6.0 | 17.8 | 1.2 |
-| ermo/spec/startup/fast_hot | 2.2 | 4.8 | 1.2 |
-| ermo/spec/tune/tt_sample_1 | 6.1 | 17.9 | 1.2 |
-| ermo/spec/tune/tt_sample_9 | 6.0 | 17.7 | 1.2 |
-| ermo/spec/startup/slow_cold | 1.9 | 3.7 | 1.2 |
-| ermo/spec/tune/tt_sample_10 | 6.2 | 18.5 | 1.2 |
-| ermo/spec/tune/slow_cold | 5.6 | 16.5 | 1.2 |
-| ermo/spec/tune/tt_sample_8 | 6.0 | 17.2 | 1.2 |
-| ermo/spec/tune/tt_sample_5 | 6.0 | 17.5 | 1.2 |
-| ermo/spec/startup/tt | 2.0 | 4.1 | 1.2 |
-| ermo/spec/tune/tt_sample_7 | 6.0 | 17.5 | 1.2 |
-| ermo/spec/steps/tt | 70.2 | 68.2 | 5.0 |
-| ermo/spec/steps/slow_cold | 64.8 | 63.3 | 5.3 |
-| ermo/spec/steps/fast_hot | 74.4 | 71.2 | 6.0 |
-| ermo/spec/model/tt | 7.3 | 22.2 | 17.7 |
-| ermo/spec/model/slow_cold | 6.8 | 20.7 | 18.4 |
-| ermo/spec/model/fast_hot | 8.4 | 25.2 | 18.4 |
-| ermo/spec/cic/tt | 0.1 | 0.3 | 18.5 |
-| ermo/spec/reset/tt | 0.0 | 0.0 | 18.7 |
-| ermo/spec/logic/tt | 0.0 | 0.1 | 18.7 |
-| ermo/spec/flow/tt | 5.8 | 13.5 | 18.7 |
-| ermo/spec/startup_samples/tt_sample_1 | 2.2 | 7.2 | 18.7 |
-| ermo/spec/startup_samples/tt_sample_2 | 2.1 | 7.2 | 18.8 |
-| ermo/spec/startup_samples/tt_sample_3 | 2.2 | 7.6 | 18.8 |
-| ermo/spec/startup_samples/tt_sample_4 | 2.2 | 7.4 | 18.9 |
-| ermo/spec/startup_samples/tt_sample_5 | 2.1 | 7.2 | 19.0 |
-| ermo/spec/startup_samples/tt_sample_6 | 2.2 | 7.7 | 19.1 |
-| ermo/spec/startup_samples/tt_sample_7 | 2.2 | 7.8 | 19.2 |
-| ermo/spec/startup_samples/tt_sample_8 | 2.2 | 7.3 | 19.7 |
-| ermo/spec/startup_samples/tt_sample_9 | 2.1 | 6.9 | 21.6 |
-| ermo/spec/startup_samples/tt_sample_10 | 2.3 | 7.1 | 26.0 |
-| ermo/spec/model/tt_sample_1 | 7.5 | 20.0 | 26.0 |
-| ermo/spec/model/tt_sample_2 | 7.5 | 20.1 | 26.2 |
-| ermo/spec/model/slow_cold_sample_1 | 7.2 | 19.3 | 26.3 |
-| ermo/spec/model/slow_cold_sample_2 | 6.9 | 18.6 | 26.5 |
-| ermo/spec/model/fast_hot_sample_1 | 8.1 | 20.5 | 26.8 |
-| ermo/spec/model/fast_hot_sample_2 | 8.2 | 20.2 | 27.0 |
-| ermo/spec/modes/tt | 3.7 | 11.0 | 27.0 |
-| ermo/spec/modes/slow_cold | 3.4 | 10.2 | 28.5 |
-| ermo/spec/modes/fast_hot | 4.2 | 11.6 | 32.2 |
-| ermo/spec/readout/tt | 4.4 | 11.7 | 33.1 |
-| ermo/spec/readout/slow_cold | 4.5 | 9.5 | 38.1 |
-| ermo/spec/readout/fast_hot | 4.6 | 9.1 | 38.8 |
-| ermo_vco/faults/segment_strap/run/cells/ermo_vco | 0.2 | 0.2 | 53.6 |
-| ermo_vco/faults/inverted_restorer/run/cells/ermo_vco | 0.2 | 0.2 | 53.6 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/fast_hot | 6.2 | 7.0 | 53.9 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/tt | 5.6 | 6.5 | 53.9 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/slow_cold | 5.2 | 6.1 | 53.9 |
-| ermo/faults/comb_delay/run/spec/cic/tt | 0.1 | 0.1 | 77.3 |
-| ermo/faults/latch_length/run/cells/ermo_vco | 0.1 | 0.1 | 77.4 |
-| ermo/faults/latch_length/run/spec/model/slow_cold | 4.3 | 4.3 | 77.6 |
-| ermo/faults/latch_length/run/spec/model/fast_hot | 5.4 | 5.5 | 77.6 |
-| ermo/faults/latch_length/run/spec/model/tt | 4.7 | 4.8 | 77.6 |
-| all 64 runs | 465.6 | | |
+| ermo/cells/ermo_vco | 0.2 | 0.2 | 0.9 |
+| ermo_vco/drc | 0.4 | 0.9 | 0.9 |
+| ermo_vco/cells/ermo_vco | 0.2 | 0.2 | 0.9 |
+| ermo/spec/tune/fast_hot | 7.2 | 20.9 | 1.1 |
+| ermo/spec/tune/tt_sample_4 | 6.4 | 18.8 | 1.1 |
+| ermo/spec/tune/slow_cold | 5.9 | 16.5 | 1.1 |
+| ermo/spec/tune/tt_sample_2 | 6.3 | 17.8 | 1.1 |
+| ermo/spec/startup/slow_cold | 2.1 | 4.3 | 1.1 |
+| ermo/spec/tune/tt_sample_8 | 6.2 | 17.7 | 1.1 |
+| ermo/spec/startup/tt | 2.2 | 4.6 | 1.1 |
+| ermo/spec/tune/tt_sample_1 | 6.2 | 17.8 | 1.1 |
+| ermo/spec/tune/tt_sample_7 | 6.2 | 17.8 | 1.1 |
+| ermo/spec/tune/tt_sample_9 | 6.2 | 17.2 | 1.1 |
+| ermo/spec/startup/fast_hot | 2.4 | 5.1 | 1.1 |
+| ermo/spec/tune/tt_sample_10 | 6.4 | 18.3 | 1.1 |
+| ermo/spec/tune/tt_sample_5 | 6.3 | 18.0 | 1.1 |
+| ermo/spec/tune/tt | 6.3 | 18.1 | 1.1 |
+| ermo/spec/tune/tt_sample_6 | 6.2 | 17.6 | 1.1 |
+| ermo/spec/tune/tt_sample_3 | 6.2 | 17.6 | 1.1 |
+| ermo_vco/spec/tune/slow_cold | 4.3 | 45.8 | 1.2 |
+| ermo_vco/spec/tune/tt | 4.5 | 46.0 | 1.2 |
+| ermo_vco/spec/tune/fast_hot | 5.3 | 46.6 | 1.2 |
+| ermo/spec/steps/tt | 67.0 | 61.8 | 5.5 |
+| ermo/spec/steps/slow_cold | 61.8 | 57.1 | 5.8 |
+| ermo/spec/steps/fast_hot | 70.1 | 64.1 | 6.3 |
+| ermo/spec/model/tt | 6.7 | 20.5 | 17.7 |
+| ermo/spec/model/slow_cold | 6.2 | 19.2 | 18.3 |
+| ermo/spec/model/fast_hot | 7.4 | 22.1 | 18.7 |
+| ermo/spec/cic/tt | 0.1 | 0.3 | 18.8 |
+| ermo/spec/reset/tt | 0.0 | 0.0 | 18.9 |
+| ermo/spec/logic/tt | 0.0 | 0.1 | 18.9 |
+| ermo/spec/flow/tt | 5.4 | 12.2 | 19.0 |
+| ermo/spec/startup_samples/tt_sample_1 | 2.2 | 7.7 | 19.0 |
+| ermo/spec/startup_samples/tt_sample_2 | 2.3 | 8.1 | 19.0 |
+| ermo/spec/startup_samples/tt_sample_3 | 2.2 | 7.8 | 19.1 |
+| ermo/spec/startup_samples/tt_sample_4 | 2.2 | 7.8 | 19.1 |
+| ermo/spec/startup_samples/tt_sample_5 | 2.2 | 7.9 | 19.2 |
+| ermo/spec/startup_samples/tt_sample_6 | 2.2 | 7.6 | 19.3 |
+| ermo/spec/startup_samples/tt_sample_7 | 2.2 | 7.6 | 19.4 |
+| ermo/spec/startup_samples/tt_sample_8 | 2.2 | 7.8 | 20.0 |
+| ermo/spec/startup_samples/tt_sample_9 | 2.1 | 7.3 | 22.1 |
+| ermo/spec/startup_samples/tt_sample_10 | 1.9 | 5.5 | 26.8 |
+| ermo/spec/model/tt_sample_1 | 6.3 | 15.9 | 26.9 |
+| ermo/spec/model/tt_sample_2 | 6.2 | 15.9 | 27.0 |
+| ermo/spec/model/slow_cold_sample_1 | 6.1 | 15.8 | 27.0 |
+| ermo/spec/model/slow_cold_sample_2 | 5.8 | 15.3 | 27.1 |
+| ermo/spec/model/fast_hot_sample_1 | 6.8 | 16.6 | 27.1 |
+| ermo/spec/model/fast_hot_sample_2 | 6.8 | 16.4 | 27.2 |
+| ermo/spec/modes/tt | 3.1 | 8.8 | 27.8 |
+| ermo/spec/modes/slow_cold | 3.0 | 7.9 | 29.4 |
+| ermo/spec/modes/fast_hot | 3.7 | 9.6 | 31.2 |
+| ermo/spec/readout/tt | 3.9 | 9.4 | 32.3 |
+| ermo/spec/readout/slow_cold | 3.9 | 7.2 | 36.6 |
+| ermo/spec/readout/fast_hot | 4.1 | 6.8 | 37.4 |
+| ermo_vco/faults/inverted_restorer/run/cells/ermo_vco | 0.2 | 0.1 | 48.0 |
+| ermo_vco/faults/segment_strap/run/cells/ermo_vco | 0.1 | 0.1 | 48.0 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/tt | 4.5 | 4.5 | 48.2 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/fast_hot | 4.9 | 5.0 | 48.2 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/slow_cold | 4.0 | 4.0 | 48.2 |
+| ermo/faults/comb_delay/run/spec/cic/tt | 0.1 | 0.1 | 70.4 |
+| ermo/faults/latch_length/run/cells/ermo_vco | 0.2 | 0.1 | 70.5 |
+| ermo/faults/latch_length/run/spec/model/tt | 4.8 | 5.0 | 70.7 |
+| ermo/faults/latch_length/run/spec/model/slow_cold | 4.3 | 4.5 | 70.7 |
+| ermo/faults/latch_length/run/spec/model/fast_hot | 5.4 | 5.7 | 70.7 |
+| all 64 runs | 437.9 | | |
 
-The whole run before this one (commit 02465c0, with the model in Icarus,
-white noise only and the drawn core's configuration repeating the nominal
-model runs for the feed fault) took 76.6 minutes and 539.7 CPU minutes.
-This run saves about 67 CPU minutes, mostly in the model runs (about 7 CPU
-minutes each against 11 to 13), but ends 6.5 minutes later, because the
-latch-length fault's model runs follow the last steps run (design notes,
+The run of commit 02465c0, with the model in Icarus, white noise only and
+the drawn core's configuration repeating the nominal model runs for the
+feed fault, took 76.6 minutes and 539.7 CPU minutes. This run saves about
+95 CPU minutes, mostly in the model runs (6 to 7.4 CPU minutes each against
+11 to 13), and ends at the same time, because the latch-length fault's
+model runs follow the last steps run. The run of commit 4cd0649, with the
+same sign-off and every figure equal, took 83.1 minutes and 472.9 CPU
+minutes, its steps runs 4 to 7 minutes longer in wall time (design notes,
 section 7.14).
 
 Rows that are not met, and parts that are not built yet, are listed in
