@@ -7,7 +7,8 @@ CONFIG  = signoff/ermo.toml
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test sim tune startup modes readout steps model cic reset logic flow signoff crossings layout plot curves idle clean
+.PHONY: setup test sim tune startup modes readout steps model cic reset logic flow signoff crossings layout plot curves idle \
+        pair pair_counts cic_iq reset_iq flow_iq pair-mismatch pair-counts clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -35,6 +36,26 @@ cic reset logic flow:
 
 signoff: layout
 	signoff run $(CONFIG)
+
+# I/Q pair, on the schematic
+IQ_CONFIG = signoff/ermo_iq.toml
+
+pair pair_counts:
+	signoff sim $(IQ_CONFIG) $@ --corner $(CORNER) --samples 0
+
+cic_iq reset_iq flow_iq:
+	signoff sim $(IQ_CONFIG) $@ --corner tt
+
+# pair sweep with mismatch, recorded in the datasheet: ten samples at tt and
+# two at each extreme
+pair-mismatch:
+	signoff sim $(IQ_CONFIG) pair_sweep --corner tt --samples 10 -j 4 --out build/pair_mismatch/tt
+	signoff sim $(IQ_CONFIG) pair_sweep --corner slow_cold,fast_hot --samples 2 -j 4 --out build/pair_mismatch/extremes
+	$(PYTHON) -m ermo.pair_mismatch build/pair_mismatch/tt build/pair_mismatch/extremes
+
+# whole pair on transistors at the extremes, recorded in the datasheet
+pair-counts:
+	signoff sim $(IQ_CONFIG) pair_counts --corner slow_cold,fast_hot --samples 0 -j 2 --out build/pair_counts
 
 # drawn core, from the kit's device generators
 layout: build/layout/ermo_vco.gds

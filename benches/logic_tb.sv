@@ -35,7 +35,7 @@ module logic_tb;
     logic        valid;
     real         vin = 1.0;
 
-    ermo_ring_model model (.clk(clk), .rst_n(rst_n), .vin(vin), .y(count));
+    ermo_ring_model model (.clk(clk), .rst_n(rst_n), .vin(vin), .pull_hz(0.0), .y(count), .turns());
     ermo_cic dut (.clk(clk), .rst_n(rst_n), .osr_sel(osr_sel), .count(count), .data(data), .valid(valid));
 
     always #(PERIOD / 2) clk = !clk;

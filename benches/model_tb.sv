@@ -89,7 +89,7 @@ module model_tb;
         logic        valid;
 
         ermo_ring_model #(.CHANNEL(c)) model (
-            .clk(clk), .rst_n(rst_n), .vin(vin), .y(count)
+            .clk(clk), .rst_n(rst_n), .vin(vin), .pull_hz(0.0), .y(count), .turns()
         );
 
         ermo_cic cic (

@@ -313,3 +313,43 @@ dither that breaks the idle tone is a design change for a later mode.
 
 .. image:: idle.png
 
+
+10. I/Q pair
+============
+
+The pair is two ERMO channels, I and Q, on one supply and one clock, with
+one decimator (ermo_cic_iq) that serves both. The Q core of ermo_vco_iq is
+the mirror image of the I core, so the two feed arrays sit side by side on
+the centre line, and each core carries its own 7.4 pF MIM decoupling
+capacitor. The pair is not drawn yet. Every figure of this section comes
+from its schematic, with the single core's schematic inside, and the drawn
+pair will be judged again on its extraction.
+
+The pins of the pair are listed below. y_i[3:0] and y_q[3:0] of ermo_iq
+drive count_i[3:0] and count_q[3:0] of ermo_cic_iq.
+
+============ ============= ========= =====================================================
+Pin          Type          Direction Limits and notes
+============ ============= ========= =====================================================
+vin_i, vin_q analog        in        0.6 to 1.0 V, each from its own 100 ohm source
+vdd          supply        in        1.08 to 1.32 V, through a bond wire (1 ohm, 1 nH)
+vss          ground        in        0 V, through a bond wire (1 ohm, 1 nH)
+clk          digital       in        25 MHz, shared by both readouts and the decimator
+rst_n        digital       in        active low, asynchronous
+osr_sel      digital       in        low: decimate by 512, high: by 256, both channels
+data_i[31:0] digital       out       I word, as data of ermo_cic (section 5)
+data_q[31:0] digital       out       Q word of the same instant
+valid        digital       out       high for one clock with each pair of words
+============ ============= ========= =====================================================
+
+ermo_cic_iq serves I through its comb datapath on the tick and Q on the
+next clock, so valid rises one clock later than that of ermo_cic, and both
+words change on the same edge. Each channel's words equal those of ermo_cic
+on the same counts, and the reset and osr_sel rules of section 5 hold.
+
+The table below gives the pair's rows at each corner, each from the run
+named below it.
+
+DATASHEET_PAIR_TABLE
+
+DATASHEET_PAIR_NOTES

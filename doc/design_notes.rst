@@ -1309,3 +1309,144 @@ fault's model runs ended CI 76.4 minutes in. The 6.7-minute difference
 from 4cd0649 lies in the steps runs' share of the machine, not in the
 work done.
 
+
+8. I/Q pair
+===========
+
+The pair is judged on its schematic. Its figures come from ``signoff sim
+signoff/ermo_iq.toml BENCH`` runs on the schematic of ermo_vco_iq or
+ermo_iq, with the single core's schematic inside, because the pair is not
+drawn yet.
+
+8.1 Wire loads of the pair
+--------------------------
+
+ermo_vco_iq holds two ermo_vco, the Q core mirrored so that the two feed
+arrays face each other across their end dummies on the centre line. Its wire
+loads are estimates from the drawn core's pin places and the kit's
+extraction table: 9 ohm and 18 fF on each input route, 1.5 fF between the
+two input routes and 0.2 fF between the facing feed segments, 0.5 ohm of
+strap on each rail of each core with 5 fF across it, and 8 fF on each of the
+22 phase routes to the readouts. The resistors are plain SPICE resistors,
+because signoff does not take the kit's Rparasitic, so they do not follow
+the corner.
+
+The first pair had no decoupling of its own, so each bond wire of 1 nH saw
+only about 0.1 pF of core. The nominal pair runs went through, but the pair
+sweeps of both mismatch samples at tt stopped in "timestep too small" at the
+vdd wire, 22.1 and 17.3 us into the 24 us sweep. Each core now has a
+70 x 70 um cap_cmim (about 7.4 pF) across its own supply, on its side of the
+straps, which puts the wires' resonance near 0.9 GHz and lets each ring draw
+its edge currents locally rather than through the strap that the two cores
+share.
+
+8.2 Pull of one ring on the other
+---------------------------------
+
+The pull is read from a beat, as the design review's finding 32 asks. The
+bench holds I at 0.8 V and Q at 0.82 V from the start for 18 us, the 1 us
+start limit and three beats of 177 kHz. The slowest beat measured was
+194.7 kHz at slow_cold, and a 30 kHz ring offset toward I at tt (212.6 kHz
+nominal) still leaves three whole beats. The first runs held 21 us, and
+the shorter run saves about 3 CPU minutes a pair run. Each ring's frequency is taken turn
+by turn from the mean time of its 22 restored edges, so that each
+restorer's fixed offset cancels, and the turn frequencies are fitted with
+the beat and its second and third harmonics over whole beats. The pull is
+the largest deviation of that fit from its mean, referred to the input
+through that ring's slope from the pair sweep.
+
+The raw maximum of the turn frequencies is no measure. At the tune bench's
+0.5 ns step their jitter was 175 to 186 Hz rms on a 4 us pair run, and at
+0.2 ns 35 to 37 Hz rms, against a limit of about 134 Hz at tt, so the beat
+run takes a 0.2 ns step (20 CPU minutes at tt). The bench's own floor, the
+same pair with ideal supplies and no coupling capacitors, read 12.5 and
+12.7 Hz (-104.5 dBFS) at tt, and the coupled pair 10.1 and 6.2 Hz
+(-106.5 dBFS), so the pair's pull lies at the floor. A ring alone is no
+floor, because it runs exactly periodic. The fit cannot see a pull at 22
+times the beat, which the rings' supply ripple at 22 f could carry and which
+would fall in band where the rings sit within about 1.1 kHz. Fitted on
+every edge, that component read 254 and 131 Hz on the coupled pair and 190
+and 134 Hz on the uncoupled floor at tt, and 5.8 kHz at a 0.5 ns step, so at
+0.2 ns it is mostly the simulator's, and its physical part is not resolved.
+
+8.3 Whole pair on transistors
+-----------------------------
+
+pair_counts runs ermo_iq on the steps bench's settings (gear, KLU, a 0.1 ns
+maximum step, the supply on from the operating point) with 0.7 V on I and
+0.9 V on Q for 50 clocks, then 1.0 V on both for 25 clocks, after the steps
+bench's 1 us start limit and ten clocks. Every clock's count of each channel
+is compared with the restored edges between the clock's two crossings at
+the readout's pin. An edge within 0.5 ns of a crossing may fall on either
+side of it, so the split of such edges is carried from clock to clock, and
+a clock fails where no split explains its count. Each channel's mean over
+the first window is compared with the noiseless model started from the
+record's ring phase at the clock before the window, on the parameters of
+the pair sweep that runs beside the transient.
+
+The first window check averaged the input over the window's own clocks,
+which hold the first 20 ns of the step to the next level. With 50-clock
+windows that ramp moved the average by 2.6 mV, over the 1 mV that the check
+allows, where the 100-clock windows of steps had stayed under it by luck.
+The check now averages over the clocks whose edges the window counts, one
+clock earlier, in pair_counts and steps alike.
+
+At tt (``signoff sim signoff/ermo_iq.toml pair_counts --corner tt``, on the
+pair before its decoupling capacitors) the run found no count error in 150
+clocks, means of 3.44 and 5.34 against 3.44 and 5.32 predicted (0.53% of
+span), 440 uW at 1.0 V on both inputs and every phase started by 0.79 us.
+Its transient took 51.5 CPU minutes and the sweep beside it 14.1. ``make
+pair-counts`` on the same pair gave, at fast_hot, no count error in 150
+clocks, means of 4.72 and 6.88 equal to their predictions, 583 uW and every
+phase started by 0.57 us. At slow_cold the bench stops, because with 0.7 V
+on I the last phase rose for the third time at 1.316 us, after the 1 us
+start limit, and the pending list holds that miss.
+
+8.4 Model of the pair
+---------------------
+
+Two ermo_ring_model, each with its own parameter file from its core's part
+of the pair sweep and its own noise seed, drive ermo_cic_iq. Each clock, a
+ring's frequency gains K sin(2 pi (phi_other - phi_own)), where K is that
+ring's pull from the beat run, so two rings apart by more than their lock
+range wobble by K at their beat and closer ones lock. The ring model has a
+real pull input and a real phase output for this, tied off in the single
+channel's benches, whose 26 word records at tt stayed bit-identical. On the
+single channel's tt parameters with Q's polynomial 0.5% steeper, a 127 Hz
+pull took each channel's dynamic range down by 1.2 and 1.4 dB and a 1 kHz
+pull by 13.4 and 14.1 dB, because the rings' 0.8 V frequencies then differ
+by about 23 kHz, inside the band. With a 1% gain error they sit 47 kHz
+apart and nothing is lost, and a nominal pair started in phase locks and
+loses nothing.
+
+8.5 Decimator of the pair
+-------------------------
+
+ermo_cic_iq serves I through the one comb datapath on the tick and Q on the
+next clock, from Q's third integrator held at the tick, so valid and both
+words come one clock after ermo_cic's. osr_sel cannot change between the
+two halves, because a tick needs osr_sel equal to its register. Against the
+reference (two runs of ermo_cic's Python model, one clock later) it gave no
+mismatch in 4494 words, including an osr_sel change on the Q clock and on a
+tick, and the flow placed it in about 60,000 um2 with a worst setup slack
+of 28.77 ns and a hold slack of 0.165 ns, in 4.8 minutes on two cores (8.1
+CPU minutes). The planted cross-fed comb register made every Q word wrong
+(2295 misses).
+
+8.6 CI with the pair
+--------------------
+
+A pair run holds the sweep (13 to 19 CPU minutes), the beat run (20 to 25
+CPU minutes at 21 us), the noise run and the model (under 20 CPU s), so one
+run costs about 36 to 44 CPU minutes, and pair_counts 66. Added to the
+main configuration as it was, the pair would have taken CI past 90 minutes.
+The steps bench therefore counts 50 clocks a level instead of 100. Its
+model starts each window from the record's ring phase, so the agreement
+does not depend on the window's length, and at tt (``signoff sim
+signoff/ermo.toml steps --corner tt``) the shorter run took 33.3 CPU
+minutes against 60 to 67, with means of 5.90, 4.12 and 2.34 counts, 222 uW
+and a model error of 0.00%. The beat run was cut from 21 to 18 us, and the
+Q feed fault is aimed at the tt row of iq_gain_mismatch alone, so it reruns
+one pair run. Every run of the main configuration but steps now has at
+least three times its longest CI wall time so far as its limit, and no
+configuration runs at nice 19, because the machine stays full to the end.

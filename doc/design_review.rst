@@ -443,3 +443,87 @@ bench runs (``signoff sim signoff/ermo.toml model --corner CORNER --samples
      - The map, its worst floors and the widths of the zones under 74 dB
        in the datasheet, section 9.
 
+
+6. Review of the I/Q pair plan
+==============================
+
+The rows below use the columns of section 2. The pair is judged on its
+schematic. Its figures come from ``signoff sim signoff/ermo_iq.toml BENCH``
+runs, unless a row names another run, and section 8 of the design notes
+gives each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - A pull limit of 10% of the expected step at 0.5 mV passes a lock
+       range of about 2.1 kHz, whose wobble at an in-band beat caps each
+       channel's dynamic range near 66 dB, and no pair row sees it.
+     - Dynamic range lost in the field
+     - iq_pull holds half the lock range at -84 dBFS referred to the
+       input, and the pair model couples the two ring phases by the
+       measured pull, with a row for each channel's dynamic range with both
+       channels at -60 dBFS. The pull reads PULL_TT, PULL_SC and PULL_FH
+       dBFS at tt, slow_cold and fast_hot. The model on the single
+       channel's parameters with a 0.5% gain error lost 1.2 dB of dynamic
+       range at a 127 Hz pull and 13.4 dB at 1 kHz, as the finding
+       expects, and a nominal pair started in phase locks and loses
+       nothing.
+     - iq_pull, iq_dynamic_range_i and iq_dynamic_range_q at every corner,
+       image_rejection at every corner and on two mismatch samples, and
+       tests/test_pair.py (the coupling term: every clock's step is f + K
+       sin of the phase lead, and rings 100 kHz apart wobble by their own
+       K within 2%).
+   * - 32
+     - A held step shorter than one beat reads the phase difference that
+       the run starts with, not the coupling.
+     - Pull unmeasured
+     - The beat run holds Q 20 mV above I from the start for 21 us, three
+       beats at 150 kHz or more, and fits each ring's turn-by-turn
+       frequency with the beat and its second and third harmonics, whose
+       largest deviation is the pull whatever the start phase. The bench's
+       floor, the same pair with ideal supplies and no coupling
+       capacitors, reads -104.5 dBFS at tt, and the coupled pair -106.5
+       dBFS. A pull at 22 times the beat lies under the 0.2 ns step's
+       jitter and is not resolved, which the pending list records.
+     - iq_pull and pair_start, tests/test_pull.py (a known wobble reads
+       back within 3%, a seeded edge jitter is rejected, the larger ring is
+       picked in both orders, a record with fewer than three beats fails),
+       and the pending row iq_pull_supply_harmonic.
+   * - 33
+     - Counted at measured rates, the pair's runs would take CI to 113 to
+       128 minutes, past its limit.
+     - CI over its limit
+     - Every pair run was timed before it was added. One pair run holds the
+       sweep, the beat run, the noise run and the model (about 36 CPU
+       minutes), so one sweep serves the gain, the pull's slopes and the
+       model. Two mismatch samples run at tt, and ``make pair-mismatch``
+       records ten at tt and two at each extreme. The Q feed fault is aimed
+       at the tt row of iq_gain_mismatch alone, and pair_power comes from
+       the pair_counts run. The steps bench counts 50 clocks a level
+       instead of 100, which saves about 25 CPU minutes a corner, because
+       its model starts from the record's ring phase. The pair's
+       configuration takes a slot for every two cores at nice 0.
+     - The README, section 1.1, with every run's CPU and wall minutes of
+       the CI run.
+   * - 35
+     - A 50-clock mean is uncertain by one edge, 0.63% of the slow_cold
+       span, and a 10 us start window costs about 116 CPU minutes a corner.
+     - Row decided by the window's start
+     - Each channel's count in every clock is compared with the restored
+       edges between the clock's crossings, with an edge within 0.5 ns of a
+       crossing allowed on either side, and each channel's mean with the
+       noiseless model started from the record's ring phase at the clock
+       before the window. The run has the supply on from the start and the
+       steps bench's 1 us start limit. At tt it found no count error in
+       150 clocks, a model error of 0.53% of span and 440 uW.
+     - pair_count_errors, pair_counts_checked, pair_counts and pair_power
+       at tt, ``make pair-counts`` at the extremes, and
+       tests/test_pair_counts.py (an edge near a crossing on either side,
+       one wrong count, swapped channels, a late start, a mid-rail bit).

@@ -1,7 +1,7 @@
 # ============================================================================
 # cic.py  CIC decimator reference and its Icarus bench
 # ============================================================================
-"""Bit-exact reference of ermo_cic, and the bench that holds the RTL to it."""
+"""Bit-exact references of ermo_cic and ermo_cic_iq, and the benches that hold the RTL to them."""
 
 import os
 import sys
@@ -65,6 +65,21 @@ def decimate(counts, osr_sel):
     return words
 
 
+def decimate_pair(counts_i, counts_q, osr_sel):
+    """(clock, word_i, word_q) of every valid word of ermo_cic_iq.
+
+    Each channel's words are those of ermo_cic on its own counts, one clock
+    later, because Q passes the shared combs on the clock after the tick. A
+    word whose valid would fall after the last clock is not returned.
+    """
+    if len(counts_i) != len(counts_q):
+        raise ValueError(f"{len(counts_i)} counts on I but {len(counts_q)} on Q")
+    words_i = decimate(counts_i, osr_sel)
+    words_q = decimate(counts_q, osr_sel)
+    return [(clock + 1, word_i, word_q) for (clock, word_i), (_, word_q) in zip(words_i, words_q)
+            if clock + 1 < len(osr_sel)]
+
+
 # ----------------------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------------------
@@ -94,6 +109,43 @@ def stimulus(seed=SEED, random_words=RANDOM_WORDS, constant_words=CONSTANT_WORDS
     return counts, selects, constants
 
 
+# The pair's constants differ between I and Q, so a word taken from the wrong
+# channel shows. The two boundary segments end on the clock after a tick
+# (while Q is served) and on a tick. Segments of whole words plus 1 to 99
+# clocks never end there.
+CONSTANT_PAIRS = ((0, 15), (11, 0), (15, 11))
+BOUNDARY_WORDS = 6
+
+
+def stimulus_pair(seed=SEED, random_words=RANDOM_WORDS, constant_words=CONSTANT_WORDS):
+    """counts_i, counts_q, osr_sel and the constant segments as (first, last, value_i, value_q)."""
+    rng = np.random.default_rng(seed)
+    counts_i, counts_q, selects, constants = [], [], [], []
+
+    def extend(values_i, values_q, select):
+        counts_i.extend(int(value) for value in values_i)
+        counts_q.extend(int(value) for value in values_q)
+        selects.extend([select] * len(values_i))
+
+    # random counts at both ratios
+    for select in (0, 1):
+        length = random_words * RATIOS[select] + int(rng.integers(1, 100))
+        extend(rng.integers(0, 16, length), rng.integers(0, 16, length), select)
+
+    # changes of osr_sel on the Q clock and on a tick
+    for select, extra in ((0, 0), (1, -1)):
+        length = BOUNDARY_WORDS * RATIOS[select] + extra
+        extend(rng.integers(0, 16, length), rng.integers(0, 16, length), select)
+
+    # constants, each after a change of osr_sel
+    for value_i, value_q in CONSTANT_PAIRS:
+        for select in (0, 1):
+            length = (constant_words + SKIP) * RATIOS[select] + int(rng.integers(1, 100))
+            constants.append((len(selects), len(selects) + length, value_i, value_q))
+            extend([value_i] * length, [value_q] * length, select)
+    return counts_i, counts_q, selects, constants
+
+
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
@@ -120,11 +172,35 @@ def constant_misses(words, constants):
     return wrong
 
 
+def compare_pairs(expected, seen):
+    """Channel words of seen that are wrong, late, early, unknown or missing, I and Q counted apart."""
+    expected = {clock: words for clock, *words in expected}
+    seen = {clock: words for clock, *words in seen}
+    absent = ["no word", "no word"]
+    wrong = []
+    for clock in sorted(set(expected) | set(seen)):
+        for channel, want, got in zip("IQ", expected.get(clock, absent), seen.get(clock, absent)):
+            if want != got:
+                wrong.append(f"clock {clock} {channel}: expected {want}, saw {got}")
+    return wrong
+
+
+def constant_pair_misses(pairs, constants):
+    """Valid words of either channel in a constant segment that are not count times 2^27."""
+    wrong = []
+    for channel in (0, 1):
+        words = [(clock, channel_words[channel]) for clock, *channel_words in pairs]
+        # a pair's valid comes one clock after its tick
+        segments = [(first + 1, last + 1, values[channel]) for first, last, *values in constants]
+        wrong += [f"{'IQ'[channel]}: {line}" for line in constant_misses(words, segments)]
+    return wrong
+
+
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
-def main():
+def run_single():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/cic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     counts, selects, constants = stimulus()
@@ -149,5 +225,41 @@ def main():
     return 0
 
 
+def run_pair():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/cic_iq")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    counts_i, counts_q, selects, constants = stimulus_pair()
+    expected = decimate_pair(counts_i, counts_q, selects)
+
+    try:
+        source = folder / "cic_iq_stimulus.txt"
+        source.write_text("".join(f"{select} {count_i:x} {count_q:x}\n"
+                                  for count_i, count_q, select in zip(counts_i, counts_q, selects)))
+        output = folder / "cic_iq_words.txt"
+        logic.simulate("cic_iq_tb", folder, [f"+stimulus={source}", f"+words={output}"],
+                       sources=logic.DECIMATOR_IQ)
+        seen = logic.read_word_pairs(output, len(selects))
+    except logic.LogicError as error:
+        print(f"cic_iq: {error}", file=sys.stderr)
+        return 1
+
+    wrong = compare_pairs(expected, seen) + constant_pair_misses(seen, constants)
+    for line in wrong[:20]:
+        print(f"cic_iq: {line}")
+    print(f"cic_iq: {len(selects)} clocks, {len(seen)} valid pairs seen, {len(expected)} expected")
+    for name, value in (("mismatches", len(wrong)), ("compared", 2 * len(expected))):
+        print(f"{name} = {value}")
+    return 0
+
+
+def main(argv):
+    if not argv:
+        return run_single()
+    if argv == ["iq"]:
+        return run_pair()
+    print("usage: python3 -m ermo.cic [iq]", file=sys.stderr)
+    return 2
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

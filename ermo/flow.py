@@ -1,7 +1,7 @@
 # ============================================================================
-# flow.py  ermo_cic through the stock OpenROAD flow
+# flow.py  Decimators through the stock OpenROAD flow
 # ============================================================================
-"""Runs ermo_cic through the flow in $FLOW_HOME and prints its slack and routing violations."""
+"""Runs ermo_cic or ermo_cic_iq through the flow in $FLOW_HOME and prints slack and routing violations."""
 
 import json
 import math
@@ -14,7 +14,22 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "ermo_cic.sv", *sorted((ROOT / "flow").glob("*"))]
+FLOW = ROOT / "flow"
+SHARED = ("corner_slack.tcl", "fastroute.tcl", "make_tracks.tcl")
+
+
+def files(folder):
+    return sorted(path for path in Path(folder).glob("*") if path.is_file())
+
+
+# The pair keeps its own config.mk and constraint.sdc in a folder under flow/,
+# and shares the Tcl hooks of ermo_cic.
+SOURCES = [ROOT / "rtl" / "ermo_cic.sv", *files(FLOW)]
+DESIGNS = {
+    "ermo_cic":    ("flow", SOURCES),
+    "ermo_cic_iq": ("flow_iq", [ROOT / "rtl" / "ermo_cic_iq.sv", *(FLOW / name for name in SHARED),
+                                *files(FLOW / "ermo_cic_iq")]),
+}
 CORES = 2
 LIMIT = 3600
 CORNERS = ("slow", "fast")
@@ -25,8 +40,8 @@ class FlowError(RuntimeError):
     """A flow run that failed or left a report missing or unreadable."""
 
 
-def reports(folder):
-    return Path(folder) / "reports" / "ihp-sg13g2" / "ermo_cic" / "base"
+def reports(folder, design="ermo_cic"):
+    return Path(folder) / "reports" / "ihp-sg13g2" / design / "base"
 
 
 def read(path):
@@ -82,10 +97,10 @@ def route_violations(report, log):
     return listed
 
 
-def figures(folder):
-    place = reports(folder)
-    logs = Path(folder) / "logs" / "ihp-sg13g2" / "ermo_cic" / "base"
-    constraints = read(Path(folder) / "results" / "ihp-sg13g2" / "ermo_cic" / "base" / "6_final.sdc")
+def figures(folder, design="ermo_cic"):
+    place = reports(folder, design)
+    logs = Path(folder) / "logs" / "ihp-sg13g2" / design / "base"
+    constraints = read(Path(folder) / "results" / "ihp-sg13g2" / design / "base" / "6_final.sdc")
     missing = [line for line in DERATE if line not in constraints]
     if missing:
         raise FlowError(f"the final SDC lost {', '.join(missing)}")
@@ -104,12 +119,15 @@ def figures(folder):
 # Run
 # ----------------------------------------------------------------------------
 
-def run(folder):
+def run(folder, sources=SOURCES):
     if "FLOW_HOME" not in os.environ:
         raise FlowError("FLOW_HOME is not set")
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing or not any(path.name == "config.mk" for path in sources):
+        raise FlowError(f"flow inputs missing: {', '.join(missing) or 'config.mk'}")
     for name in ("results", "logs", "reports", "objects"):
         shutil.rmtree(folder / name, ignore_errors=True)
-    for path in SOURCES:
+    for path in sources:
         shutil.copy(path, folder / path.name)
 
     environment = dict(os.environ, ERMO_FLOW=str(folder), NUM_CORES=str(CORES), TMPDIR="/tmp")
@@ -129,19 +147,24 @@ def run(folder):
     return time.monotonic() - started
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/flow")).resolve()
+def main(argv):
+    if len(argv) > 1 or (argv and argv[0] not in DESIGNS):
+        print(f"usage: python3 -m ermo.flow [{'|'.join(DESIGNS)}]", file=sys.stderr)
+        return 2
+    design = argv[0] if argv else "ermo_cic"
+    label, sources = DESIGNS[design]
+    folder = Path(os.environ.get("SIGNOFF_DIR", f"build/{label}")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        took = run(folder)
-        slack, setup, hold, violations = figures(folder)
+        took = run(folder, sources)
+        slack, setup, hold, violations = figures(folder, design)
     except FlowError as error:
-        print(f"flow: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
 
-    print(f"flow: {took / 60:.1f} minutes on {CORES} cores")
+    print(f"{label}: {took / 60:.1f} minutes on {CORES} cores")
     for corner, (corner_setup, corner_hold) in slack.items():
-        print(f"flow: {corner} corner, setup {corner_setup:.3f} ns, hold {corner_hold:.3f} ns")
+        print(f"{label}: {corner} corner, setup {corner_setup:.3f} ns, hold {corner_hold:.3f} ns")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
@@ -149,4 +172,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

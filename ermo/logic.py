@@ -13,6 +13,7 @@ from .waveform import read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 DECIMATOR = ["rtl/ermo_cic.sv"]
+DECIMATOR_IQ = ["rtl/ermo_cic_iq.sv"]
 MODEL = ["rtl/ermo_ring_model.sv", "rtl/ermo_input_noise.sv"]
 LIMIT = 600
 
@@ -79,6 +80,15 @@ def read_words(path, clocks):
 
     The record must end with 'end CLOCKS', so that a run cut short fails.
     """
+    return read_record(path, clocks, 1)
+
+
+def read_word_pairs(path, clocks):
+    """(clock, word_i, word_q) lines of the pair's testbench, None for an unknown word."""
+    return read_record(path, clocks, 2)
+
+
+def read_record(path, clocks, channels):
     path = Path(path)
     if not path.is_file():
         raise LogicError(f"{path}: no such record")
@@ -86,16 +96,18 @@ def read_words(path, clocks):
     if not lines or lines[-1].split() != ["end", str(clocks)]:
         raise LogicError(f"{path}: does not end with 'end {clocks}'")
 
-    words = []
+    records = []
     for number, line in enumerate(lines[:-1], start=1):
         fields = line.split()
-        if len(fields) != 2 or not fields[0].isdigit():
+        if len(fields) != 1 + channels or not fields[0].isdigit():
             raise LogicError(f"{path}:{number}: unreadable line '{line}'")
-        word = None if fields[1] == "x" else fields[1]
-        if word is not None and not word.isdigit():
-            raise LogicError(f"{path}:{number}: unreadable word '{fields[1]}'")
-        words.append((int(fields[0]), None if word is None else int(word)))
-    return words
+        words = []
+        for field in fields[1:]:
+            if field != "x" and not field.isdigit():
+                raise LogicError(f"{path}:{number}: unreadable word '{field}'")
+            words.append(None if field == "x" else int(field))
+        records.append((int(fields[0]), *words))
+    return records
 
 
 # ----------------------------------------------------------------------------
@@ -104,6 +116,7 @@ def read_words(path, clocks):
 BENCHES = {
     "reset": ("reset_tb", DECIMATOR, "unknown_outputs"),
     "selfcheck": ("logic_tb", DECIMATOR + MODEL, "failures"),
+    "reset_iq": ("reset_iq_tb", DECIMATOR_IQ, "unknown_outputs"),
 }
 
 

@@ -139,9 +139,9 @@ BUILD_CPU = {"seconds": 0.0}
 FAILURE = re.compile(r"%Error|%Fatal|\bERROR\b|\bFATAL\b")
 
 
-def source_digest(root):
+def source_digest(root, sources=SOURCES):
     digest = hashlib.sha256()
-    for name in SOURCES:
+    for name in sources:
         path = Path(root) / name
         if not path.is_file():
             raise RecordError(f"no model source {path}")
@@ -150,37 +150,45 @@ def source_digest(root):
 
 
 def compile_bench(folder, root, channels):
-    """Builds model_tb with the given channel count in Verilator and returns the program.
+    """Builds model_tb with the given channel count in Verilator and returns the program."""
+    return build(folder, root, "model_tb", SOURCES, {"CHANNELS": int(channels)}, f"model_tb_{channels}")
 
-    A folder keeps its build, and a process reuses any build of the same
-    sources. The CPU seconds of every build are added to BUILD_CPU.
+
+def build(folder, root, top, sources, parameters, name):
+    """Builds a testbench in Verilator under folder/name and returns the program.
+
+    A folder keeps its build, and a process reuses any build of the same top,
+    parameters and sources. The CPU seconds of every build are added to
+    BUILD_CPU.
     """
-    key = (int(channels), source_digest(root))
+    key = (top, tuple(sorted(parameters.items())), source_digest(root, sources))
     program = BUILT.get(key)
     if program is not None and program.is_file():
         return program
-    build = Path(folder).resolve() / f"model_tb_{channels}"
-    program = build / "model_tb"
-    stamp = build / "sources.sha256"
-    if program.is_file() and stamp.is_file() and stamp.read_text() == key[1]:
+    folder = Path(folder).resolve()
+    target = folder / name
+    program = target / top
+    stamp = target / "sources.sha256"
+    if program.is_file() and stamp.is_file() and stamp.read_text() == key[2]:
         BUILT[key] = program
         return program
 
-    command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module", "model_tb",
-               f"-GCHANNELS={channels}", "-Mdir", str(build), "-o", "model_tb"]
-    command += [str(Path(root) / name) for name in SOURCES]
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module", top,
+               *(f"-G{parameter}={value}" for parameter, value in parameters.items()),
+               "-Mdir", str(target), "-o", top]
+    command += [str(Path(root) / source) for source in sources]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(command, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     BUILD_CPU["seconds"] += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    (Path(folder) / f"model_tb_{channels}.build.log").write_text(done.stdout + done.stderr)
+    (folder / f"{name}.build.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not program.is_file():
         raise RecordError(f"verilator failed ({done.returncode}): {done.stderr.strip()[:400]}")
 
     # The precompiled headers take about 150 MB at 12 channels and serve no later run
-    for header in build.glob("*.gch"):
+    for header in target.glob("*.gch"):
         header.unlink()
-    stamp.write_text(key[1])
+    stamp.write_text(key[2])
     BUILT[key] = program
     return program
 

@@ -22,7 +22,11 @@ from .waveform import RecordError, crossings, read_record
 LEVELS = [1.0, 0.8, 0.6]
 RAMP = 5e-9
 SETTLE = 10
-COUNTED = 100
+
+# Fifty clocks a level. The model starts each window from the record's ring
+# phase, so the agreement does not hang on the window's length, and the
+# 100-clock windows of the first schedule cost CI 20 CPU minutes a corner.
+COUNTED = 50
 
 # The count takes its new level in the first whole clock after an input
 # step (extracted core, tt), so three clocks between windows are enough.
@@ -117,10 +121,10 @@ def deck(header, netlist, root):
 # Results
 # ----------------------------------------------------------------------------
 
-def start_time(record, threshold):
+def start_time(record, threshold, names=RESTORED):
     """Time of the third rising edge of the slowest restored phase."""
     latest = 0.0
-    for name in RESTORED:
+    for name in names:
         rises = crossings(record["time"], record[name], threshold, "rise")
         if len(rises) < RISES:
             raise RecordError(f"{name} rose {len(rises)} times, fewer than {RISES}")
@@ -143,9 +147,9 @@ def opening(record):
 
 
 def check_levels(record, first_clock):
-    """Every window must see its own input level at the source."""
+    """Every window must see its own input level at the source while its counted edges fall."""
     for level, first, last in windows(first_clock):
-        held = average(record["time"], record["v(src)"], edge(first), edge(last))
+        held = average(record["time"], record["v(src)"], edge(first - 1), edge(last - 1))
         if abs(held - level) > 1e-3:
             raise RecordError(f"the input reads {held:.4f} V in the {level:g} V window")
 
@@ -201,7 +205,7 @@ def results(record, vdd):
 # before it, so that both means share one quantization and only a frequency
 # error remains between them.
 
-def ring_phase(record, moment, frequency, rise, fall, threshold):
+def ring_phase(record, moment, frequency, rise, fall, threshold, names=RESTORED):
     """Ring phase in cycles at moment, from the restored phases' last edges before it.
 
     The latest edge of all fixes the phase, advanced by the time since it, and
@@ -211,7 +215,7 @@ def ring_phase(record, moment, frequency, rise, fall, threshold):
     time = record["time"]
     positions = np.concatenate([np.arange(PHASES) / 22 + rise, 0.5 + np.arange(PHASES) / 22 + fall]) % 1.0
     latest, position = -np.inf, None
-    for index, name in enumerate(RESTORED):
+    for index, name in enumerate(names):
         found = False
         for direction, place in (("rise", positions[index]), ("fall", positions[PHASES + index])):
             edges = crossings(time, record[name], threshold, direction)

@@ -11,13 +11,20 @@
 // because the two-sided density sf / 2 is integrated over a time of 1/fs.
 // The rails' low-frequency noise, floor + flicker / f (V^2/Hz), is added to
 // vin ahead of the polynomial, so it stays input-referred as .noise gives it.
+//
+// pull_hz is added to the ring frequency each clock, so a bench can couple
+// two rings through their phases (turns, the ring phase in cycles). Each
+// instance reads its parameter file from +PLUSARG=FILE.
 module ermo_ring_model #(
-    parameter int CHANNEL = 0
+    parameter int    CHANNEL = 0,
+    parameter string PLUSARG = "model"
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  real        vin,
-    output logic [3:0] y
+    input  real        pull_hz,
+    output logic [3:0] y,
+    output real        turns
 );
 
     localparam int  PHASES = 11;
@@ -167,7 +174,7 @@ module ermo_ring_model #(
     initial begin
         string path;
         nominal();
-        if ($value$plusargs("model=%s", path)) load(path);
+        if ($value$plusargs({PLUSARG, "=%s"}, path)) load(path);
         seed = seed + 7919 * CHANNEL;
         source.configure(floor, flicker, seed);
         spread = $sqrt(sf / (2.0 * CLOCK));
@@ -203,7 +210,8 @@ module ermo_ring_model #(
 
             // input_noise stays exactly 0.0 when floor and flicker are zero
             volts = vin + input_noise;
-            hertz = ((((poly[0] * volts + poly[1]) * volts + poly[2]) * volts + poly[3]) * volts + poly[4]) * volts + poly[5];
+            hertz = ((((poly[0] * volts + poly[1]) * volts + poly[2]) * volts + poly[3]) * volts + poly[4]) * volts + poly[5]
+                  + pull_hz;
             if (hertz < 0.0 || hertz >= CLOCK / 2.0)
                 $fatal(1, "ermo_ring_model: %g Hz at %g V lies outside 0 to fs / 2", hertz, volts);
             step = hertz / CLOCK;
@@ -217,5 +225,7 @@ module ermo_ring_model #(
             phase <= phase + 64'(longint'(step * FRACTION));
         end
     end
+
+    assign turns = real'(phase) / FRACTION;
 
 endmodule

@@ -239,7 +239,7 @@ def test_steps_opening_follows_the_input():
 
 def test_steps_fails_on_wrong_level():
     record = steps_record(lambda level, clock: 5)
-    low = dict(record, **{"v(src)": np.where(record["time"] > steps.edge(OPENING + 150), record["v(src)"] - 0.01, record["v(src)"])})
+    low = dict(record, **{"v(src)": np.where(record["time"] > steps.edge(OPENING + 75), record["v(src)"] - 0.01, record["v(src)"])})
     with pytest.raises(RecordError, match="0.8 V window"):
         steps.results(low, VDD)
 
@@ -298,12 +298,12 @@ def test_steps_fails_on_cut_or_garbled_file(tmp_path):
 def test_steps_schedule_follows_start_rule():
     latest = steps.START_LIMIT + steps.SETTLE * steps.CLOCK
     assert steps.edge(steps.OPENING) >= latest > steps.edge(steps.OPENING - 1)
-    assert [last - first for _, first, last in steps.windows(OPENING)] == [100, 100, 100]
+    assert [last - first for _, first, last in steps.windows(OPENING)] == [50, 50, 50]
     for (_, before, _), (_, after, _) in zip(steps.windows(OPENING), steps.windows(OPENING)[1:]):
         assert after - before == steps.COUNTED + steps.GAP
     for moment, (_, _, last) in zip(steps.steps_at(OPENING), steps.windows(OPENING)):
         assert steps.edge(last) - moment == pytest.approx(steps.CLOCK / 2)
-    assert steps.stop_clock(OPENING) == OPENING + 306
+    assert steps.stop_clock(OPENING) == OPENING + 156
 
 
 def test_steps_deck_follows_schedule():

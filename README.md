@@ -96,8 +96,8 @@ restored duty cycle of 49.2 to 51.8% (design notes, section 5.6).
 The steps bench runs the whole modulator on a fixed schedule with the supply
 on from the start, gear, KLU and a 0.1 ns maximum step (design notes,
 sections 4.3, 4.4 and 4.6). The first window opens ten clocks after a 1 us
-start limit, three clocks separate the windows, and a run is 341 clocks
-(13.65 us). Its time limit is 110 minutes of wall time a corner. The
+start limit, each of the three windows counts 50 clocks, three clocks
+separate them, and a run is 191 clocks (7.65 us). Its time limit is 110 minutes of wall time a corner. The
 transient runs ten nice levels above the other sign-off runs where the
 system allows it (as root), and the bench prints the level it had. The
 table below gives its runs in the whole `.ci/run` of commit d609b42, on a
@@ -355,8 +355,52 @@ readout`, `make model` and `make steps` run one bench at that corner, and
 `make cic`, `make reset`, `make logic` and `make flow` run the decimator's
 benches, `make curves` redraws the datasheet's curves, and `make signoff`
 runs the whole sign-off. `benches/ring_sweep.py` is the sizing sweep of the feed and ring,
-which runs outside the sign-off.
+which runs outside the sign-off. `make pair` and `make pair_counts` run the
+I/Q pair's benches at `CORNER`, `make cic_iq`, `make reset_iq` and `make
+flow_iq` the pair decimator's, `make pair-mismatch` the pair sweep with ten
+mismatch samples at tt and two at each extreme, and `make pair-counts` the
+whole pair at slow_cold and fast_hot (section 5).
 
 The design notes (`doc/design_notes.rst`) record the design failures and
 their fixes, and the design review (`doc/design_review.rst`) records the
 faults found in the plan and where each is covered.
+
+## 5 I/Q pair
+
+The pair is two ERMO channels, I and Q, on one supply and one clock, with
+one decimator that serves both, for the two basebands of a low-IF receiver.
+Its worth there is its image rejection, which the gain match of the two
+channels sets, and the two rings must not pull each other when their inputs
+pass through the same level. ermo_vco_iq holds two ermo_vco, the Q core
+mirrored so that the feed arrays sit side by side on the centre line, with
+each core's own 7.4 pF MIM decoupling and estimated wire loads for the
+pair's routes. The pair is not drawn yet, so it is judged on its schematic,
+with the single core's schematic inside, and every figure below comes from
+the schematic.
+
+```
+vin_i --> ermo_vco (I) --ph_i[10:0]--> ermo_readout --> ermo_adder --y_i[3:0]--+
+                                                                              +--> ermo_cic_iq --> data_i[31:0], data_q[31:0], valid
+vin_q --> ermo_vco (Q) --ph_q[10:0]--> ermo_readout --> ermo_adder --y_q[3:0]--+
+          (ermo_vco x2 = ermo_vco_iq; clk, rst_n and osr_sel shared)
+```
+
+| Block | Ports | Content |
+|---|---|---|
+| ermo_vco_iq | vin_i vin_q vdd vss ph_i0..ph_i10 ph_q0..ph_q10 | two ermo_vco, Q mirrored, a decoupling capacitor on each core and the estimated loads of the input, supply and phase routes |
+| ermo_iq | vin_i vin_q vdd vss clk rst_n y_i0..y_i3 y_q0..y_q3 | ermo_vco_iq, two ermo_readout and two ermo_adder on one clk |
+| ermo_cic_iq (SystemVerilog) | clk rst_n osr_sel count_i[3:0] count_q[3:0] data_i[31:0] data_q[31:0] valid | one rate counter and osr_sel, three integrators for each channel, one comb datapath that serves I on the tick and Q on the next clock, both words on one valid, one clock after ermo_cic's |
+
+The pair's rows are the project's own, lock nothing and sit in
+`signoff/ermo_iq.toml`. Every pair bench feeds vdd and vss through 1 ohm and
+1 nH each and each input through its own 100 ohm source. The pair bench
+(`python3 -m ermo.pair`) sweeps both cores together over the 17 tune levels,
+runs the beat run beside the sweep and the delay cell's .noise, then runs
+the pair's model (two ermo_ring_model coupled by the measured pull, into
+ermo_cic_iq) on a complex tone at +11 kHz and -6 dBFS and at -60 dBFS. The
+pair_counts bench runs ermo_iq on the steps bench's settings with 0.7 V on I
+and 0.9 V on Q, then 1.0 V on both. The table below gives every pair row.
+
+PAIR_TABLE
+
+PAIR_SOURCES
