@@ -107,12 +107,12 @@ Row                                      tt          slow_cold   fast_hot    Lim
 Tuning nonlinearity (% of span)          0.136       0.356       0.063       at most 0.5      extracted
 Tuning nonlinearity, 10 mismatch samples 0.109-0.139 0.362-0.384             at most 0.5      extracted
 Ring frequency at 1.0 V (MHz)            6.71        5.19        8.66        at most 12.5     extracted
-Mean count at 1.0 V                      5.90        4.57        7.61                         extracted
+Mean count at 1.0 V                      5.90        4.58        7.60                         extracted
 Mean count at 0.8 V                      4.12        3.00        5.54                         extracted
-Mean count at 0.6 V                      2.35        1.39        3.45                         extracted
-Count span, whole modulator              3.55        3.18        4.16        3.0 (tt), 2.0    extracted
-Power at 1.0 V input (uW)                223                                 at most 360 (tt) extracted
-Model against transistors (% of span)    0.28        0.00        0.24        at most 1.0      model
+Mean count at 0.6 V                      2.34        1.38        3.44                         extracted
+Count span, whole modulator              3.56        3.20        4.16        3.0 (tt), 2.0    extracted
+Power at 1.0 V input (uW)                222                                 at most 360 (tt) extracted
+Model against transistors (% of span)    0.00        0.00        0.48        at most 1.0      model
 DR, OSR 512, 2 mismatch samples (dB)     79.1, 79.2  82.1, 82.3  77.7, 77.8  at least 74      model
 Peak SNDR, OSR 512 (dB)                  68.5        57.2        72.9        at least 48      model
 Amplitude of the peak (dBFS)             -9          -21         -3                           model
@@ -132,8 +132,10 @@ Router violations                        0                                   0  
 ======================================== =========== =========== =========== ================ =========
 
 The transistor rows come from the whole ``.ci/run`` of commit 8ef4dae
-(``signoff run signoff/ermo.toml``, extracted core), the tune mismatch range
-at slow_cold from ``signoff sim signoff/ermo.toml tune --corner slow_cold``
+(``signoff run signoff/ermo.toml``, extracted core), but the whole
+modulator's counts, span, power and model agreement come from that of
+commit 5aca12a, whose steps windows count 50 clocks a level. The tune
+mismatch range at slow_cold comes from ``signoff sim signoff/ermo.toml tune --corner slow_cold``
 with 10 samples, run once outside CI. The model rows come from the model
 bench (``signoff sim signoff/ermo.toml model --corner CORNER --samples 0``
 at commit a8c71a0) and equal those of the whole ``.ci/run`` recorded in the
@@ -350,6 +352,142 @@ on the same counts, and the reset and osr_sel rules of section 5 hold.
 The table below gives the pair's rows at each corner, each from the run
 named below it.
 
-DATASHEET_PAIR_TABLE
+.. list-table::
+   :header-rows: 1
 
-DATASHEET_PAIR_NOTES
+   * - Row
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Bench
+   * - Gain mismatch (%)
+     - 0.0000
+     - 0.0087
+     - 0.0000
+     - at most 1
+     - pair
+   * - Gain mismatch, 2 mismatch samples (%)
+     - 0.0535, 0.1936
+     -
+     -
+     - at most 1
+     - pair
+   * - Tuning slope I / Q (MHz/V)
+     - 10.6419 / 10.6419
+     - 9.7218 / 9.7227
+     - 12.2646 / 12.2646
+     -
+     - pair
+   * - Pull, input-referred (dBFS)
+     - -96.8
+     - -103.1
+     - -106.8
+     - at most -84
+     - pair
+   * - Pull I / Q (Hz)
+     - 17.4 / 30.8
+     - 13.6 / 11.3
+     - 4.0 / 11.2
+     -
+     - pair
+   * - Pair start (us)
+     - 0.617
+     - 0.959
+     - 0.394
+     - at most 1.0
+     - pair
+   * - Mode ratio I / Q
+     - 0.9972 / 0.9973
+     - 0.9972 / 0.9973
+     - 0.9975 / 0.9976
+     - 0.9 to 1.1
+     - pair
+   * - Image rejection, model (dB)
+     - 106.9
+     - 80.8
+     - 105.8
+     - at least 40
+     - pair
+   * - Image rejection, 2 mismatch samples, model (dB)
+     - 63.6, 62.1
+     -
+     -
+     - at least 40
+     - pair
+   * - Dynamic range I / Q at OSR 512, both at -60 dBFS, model (dB)
+     - 79.4 / 80.2
+     - 82.6 / 83.5
+     - 77.9 / 78.8
+     - at least 74
+     - pair
+   * - Count errors in 150 clocks
+     - 0
+     -
+     -
+     - 0
+     - pair_counts
+   * - Mean against the ring-phase prediction (% of span)
+     - 0.00
+     -
+     -
+     - at most 1.0
+     - pair_counts
+   * - Power, both channels at 1.0 V (uW)
+     - 440
+     -
+     -
+     - at most 720
+     - pair_counts
+   * - Decimator words differing from the reference
+     - 0 of 4494
+     -
+     -
+     - 0
+     - cic_iq
+   * - Unknown output bits after reset
+     - 0
+     -
+     -
+     - 0
+     - reset_iq
+   * - Setup / hold slack, slow and fast (ns)
+     - 28.77 / 0.165
+     -
+     -
+     - at least 0
+     - flow_iq
+   * - Router violations
+     - 0
+     -
+     -
+     - 0
+     - flow_iq
+
+Every pair row of the table comes from the CI run of commit 5aca12a
+(README, section 1.1), on the pair's schematic. The image rejection and the
+dynamic range come from the pair's model, whose two rings take their
+parameters from the pair sweep of the same run and are coupled by the pull
+that its beat run measured. The pull is read as the largest deviation of a
+fit of each ring's turn-by-turn frequency at the beat and its second and
+third harmonics, because the simulator's own jitter at the 0.2 ns step
+(about 36 Hz rms) would dominate a raw maximum. The same pair with ideal
+supplies and no coupling capacitors reads -104.5 dBFS at tt, the bench's
+floor, and the pair itself read -106.5 dBFS before each core had its
+decoupling capacitor and -96.8 dBFS with it. A pull at 22 times the beat,
+which the supply ripple could carry, is not resolved by the bench.
+
+The gain match over ten mismatch samples at tt and two at each extreme
+(``make pair-mismatch``) has no recorded result yet, because its sampled
+sweeps ran at nice 19 beside the CI run and reached their 60-minute limit
+unfinished. The two samples at tt in CI read gain errors of 0.053 and
+0.194%, which leave image rejections of 63.6 and 62.1 dB in the model.
+
+The whole pair at slow_cold and fast_hot comes from ``make pair-counts``,
+run on the pair before each core's decoupling capacitor was added. At
+fast_hot it found no count error in 150 clocks, means equal to their
+predictions and 583 uW at 1.0 V on both inputs. At slow_cold, with 0.7 V on
+I, the I ring's last phase rose for the third time at 1.316 us, after the
+1 us start limit of the bench, so the run stopped, and the pending list
+holds that miss. The pair's start at 0.8 V, the pair_start row, reads
+0.97 us at slow_cold, 35 ns inside the limit.

@@ -1361,7 +1361,9 @@ The raw maximum of the turn frequencies is no measure. At the tune bench's
 run takes a 0.2 ns step (20 CPU minutes at tt). The bench's own floor, the
 same pair with ideal supplies and no coupling capacitors, read 12.5 and
 12.7 Hz (-104.5 dBFS) at tt, and the coupled pair 10.1 and 6.2 Hz
-(-106.5 dBFS), so the pair's pull lies at the floor. A ring alone is no
+(-106.5 dBFS), so the pair's pull lay at the floor. With each core's
+decoupling capacitor and the 18 us run, the CI run read 17.4 and 30.8 Hz
+(-96.8 dBFS) at tt, 12.8 dB inside the limit. A ring alone is no
 floor, because it runs exactly periodic. The fit cannot see a pull at 22
 times the beat, which the rings' supply ripple at 22 f could carry and which
 would fall in band where the rings sit within about 1.1 kHz. Fitted on
@@ -1450,3 +1452,22 @@ Q feed fault is aimed at the tt row of iq_gain_mismatch alone, so it reruns
 one pair run. Every run of the main configuration but steps now has at
 least three times its longest CI wall time so far as its limit, and no
 configuration runs at nice 19, because the machine stays full to the end.
+
+8.7 CI run of the pair
+----------------------
+
+The whole .ci/run of commit 5aca12a on a clean clone with eight cores took
+105.9 minutes (6,355 s) and 697.9 CPU minutes, and ended with exit status 1.
+signoff/ermo.toml met its 25 rows and caught both of its faults,
+signoff/ermo_vco.toml met its four rows and caught both of its faults, and
+signoff/ermo_iq.toml met all 21 of its rows and caught the cross-fed comb,
+but the Q feed fault made the pair bench stop at its start check, because
+the Q ring with four times the feed resistance had not risen three times
+by 1 us, so no gain row was printed and signoff counted no catch. The fault
+is now a listed miss, and the bench must print the sweep's rows apart from
+the beat run before it is aimed again. The five pair runs took 81 to 86
+minutes of wall time each against their 90-minute limit, sharing the
+machine with the main configuration's runs, and the 90-minute bound of the
+pair's plan is missed by about 16 minutes. The sampled sweeps of ``make
+pair-mismatch``, run at nice 19 beside that CI run, all reached their
+60-minute limit unfinished, so that record is still missing.

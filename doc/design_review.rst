@@ -469,8 +469,9 @@ gives each run.
      - iq_pull holds half the lock range at -84 dBFS referred to the
        input, and the pair model couples the two ring phases by the
        measured pull, with a row for each channel's dynamic range with both
-       channels at -60 dBFS. The pull reads PULL_TT, PULL_SC and PULL_FH
-       dBFS at tt, slow_cold and fast_hot. The model on the single
+       channels at -60 dBFS. The pull reads -96.8, -103.1 and -106.8
+       dBFS at tt, slow_cold and fast_hot, and each channel's dynamic range
+       77.9 dB or more. The model on the single
        channel's parameters with a 0.5% gain error lost 1.2 dB of dynamic
        range at a 127 Hz pull and 13.4 dB at 1 kHz, as the finding
        expects, and a nominal pair started in phase locks and loses
@@ -489,8 +490,9 @@ gives each run.
        frequency with the beat and its second and third harmonics, whose
        largest deviation is the pull whatever the start phase. The bench's
        floor, the same pair with ideal supplies and no coupling
-       capacitors, reads -104.5 dBFS at tt, and the coupled pair -106.5
-       dBFS. A pull at 22 times the beat lies under the 0.2 ns step's
+       capacitors, reads -104.5 dBFS at tt, and the coupled pair read
+       -106.5 dBFS before its decoupling capacitors and -96.8 dBFS with
+       them in CI. A pull at 22 times the beat lies under the 0.2 ns step's
        jitter and is not resolved, which the pending list records.
      - iq_pull and pair_start, tests/test_pull.py (a known wobble reads
        back within 3%, a seeded edge jitter is rejected, the larger ring is
@@ -511,7 +513,9 @@ gives each run.
        its model starts from the record's ring phase. The pair's
        configuration takes a slot for every two cores at nice 0.
      - The README, section 1.1, with every run's CPU and wall minutes of
-       the CI run.
+       the CI run of 5aca12a, which took 105.9 minutes and failed on the Q feed fault, so the
+       90-minute bound is still missed and the pending row ci_time holds
+       it.
    * - 35
      - A 50-clock mean is uncertain by one edge, 0.63% of the slow_cold
        span, and a 10 us start window costs about 116 CPU minutes a corner.
@@ -521,8 +525,9 @@ gives each run.
        crossing allowed on either side, and each channel's mean with the
        noiseless model started from the record's ring phase at the clock
        before the window. The run has the supply on from the start and the
-       steps bench's 1 us start limit. At tt it found no count error in
-       150 clocks, a model error of 0.53% of span and 440 uW.
+       steps bench's 1 us start limit. At tt in CI it found no count error
+       in 150 clocks, a model error of 0.00% of span and 440 uW. At
+       slow_cold the I ring starts after the limit, a listed miss.
      - pair_count_errors, pair_counts_checked, pair_counts and pair_power
        at tt, ``make pair-counts`` at the extremes, and
        tests/test_pair_counts.py (an edge near a crossing on either side,

@@ -42,9 +42,9 @@ schematic delay cell's .noise, and are given in the extracted columns.
 | Mode ratio | 1.000 | 1.003 | 1.000 | 1.003 | 1.000 | 1.003 | 0.9 to 1.1 | startup |
 | Mode ratio after three- and five-wave starts | | 1.0020 to 1.0029 | | 1.0026 to 1.0031 | | 1.0016 to 1.0027 | 0.9 to 1.1 | modes |
 | Readout count errors in 27 clocks | 0 | | 0 | | 0 | | 0 | readout |
-| Mean count at 1.0 / 0.8 / 0.6 V | | 5.90 / 4.12 / 2.35 | | 4.57 / 3.00 / 1.39 | | 7.61 / 5.54 / 3.45 | | steps |
-| Count span, whole modulator | | 3.55 | | 3.18 | | 4.16 | at least 3.0 (tt), 2.0 | steps |
-| Power at 1.0 V input (uW) | | 223 | | 168 | | 297 | at most 360 (tt) | steps |
+| Mean count at 1.0 / 0.8 / 0.6 V, 50 clocks each | | 5.90 / 4.12 / 2.34 | | 4.58 / 3.00 / 1.38 | | 7.60 / 5.54 / 3.44 | | steps |
+| Count span, whole modulator | | 3.56 | | 3.20 | | 4.16 | at least 3.0 (tt), 2.0 | steps |
+| Power at 1.0 V input (uW) | | 222 | | 168 | | 297 | at most 360 (tt) | steps |
 | Input current at 0.6 / 1.0 V (uA) | 36.8 / 116.4 | 36.9 / 116.5 | 22.6 / 95.4 | 22.7 / 95.6 | 59.0 / 146.0 | 59.0 / 146.0 | | tune |
 | Peak SNDR, OSR 512 (dB), model | | 68.5 at -9 dBFS | | 57.2 at -21 dBFS | | 72.9 at -3 dBFS | at least 48 | model |
 | Dynamic range, OSR 512 (dB), model | | 79.3 | | 82.4 | | 77.8 | at least 74 | model |
@@ -53,7 +53,7 @@ schematic delay cell's .noise, and are given in the extracted columns.
 | Frequency noise S_f (Hz^2/Hz), estimate | | 0.055 | | 0.036 | | 0.146 | | model |
 | Input noise at 10 Hz / 1 kHz (nV/rtHz), estimate | | 1610 / 162 | | 1060 / 107 | | 1890 / 190 | | model |
 | Input noise in band, OSR 512 / 256 (uV rms), estimate | | 12.9 / 13.2 | | 8.6 / 8.8 | | 15.2 / 15.4 | | model |
-| Model against transistors (% of span) | | 0.28 | | 0.00 | | 0.24 | at most 1.0 | steps |
+| Model against transistors (% of span) | | 0.00 | | 0.00 | | 0.48 | at most 1.0 | steps |
 | Dynamic range, OSR 512, 2 mismatch samples (dB), model | | 79.1, 79.2 | | 82.1, 82.3 | | 77.7, 77.8 | at least 74 | model |
 
 The schematic tune and startup figures come from `signoff sim
@@ -112,50 +112,45 @@ readout and adder.
 
 ### 1.1 CI time
 
-The specification aims CI at 30 minutes. The whole `.ci/run` of commit
-d609b42 took 76.4 minutes (4,584 s) on a clean clone with eight cores and
-ended with exit status 0, and its processes used 444.8 CPU minutes (user
-and system time that `.ci/run` prints). The aim is missed because the three
-steps runs of the whole modulator on transistors take 56 to 63 CPU minutes
-each, and each is one ngspice process that no core count shortens. The kit
-cells stop ngspice with "timestep too small" at any step longer than
-0.1 ns (design review, finding 13), so the aim cannot be met while the
-whole modulator runs on transistors at every corner. A two-core machine
-would need about three and three quarter hours, past the 120-minute CI
-limit.
+The specification aims CI at 30 minutes, and the I/Q pair's plan bounds it
+at 90 minutes on eight cores. The whole `.ci/run` of commit 5aca12a took
+105.9 minutes (6,355 s) on a clean clone with eight cores and ended with
+exit status 1, and its processes used 697.9 CPU minutes (user and
+system time that `.ci/run` prints). signoff/ermo.toml and
+signoff/ermo_vco.toml gave SIGNOFF PASS, and signoff/ermo_iq.toml met all
+21 rows but gave SIGNOFF FAIL, because its planted Q feed fault slowed the
+Q ring past the pair bench's start check, so the bench stopped before it
+printed the gain row. That fault is now a listed miss in signoff/pending
+(fault_q_feed_width), and no whole run has followed that change. The run
+misses both time targets. The 30-minute aim is
+missed because the three steps runs of the whole modulator on transistors
+take 30 to 34 CPU minutes each and pair_counts 65.5, each one ngspice
+process that no core count shortens. The kit cells stop ngspice with
+"timestep too small" at any step longer than 0.1 ns (design review, finding
+13). The 90-minute bound is missed by the pair's configuration: its five
+pair runs of two ngspice processes each shared the machine with the main
+configuration's runs until its last row ended at 87.1 minutes, and
+its planted Q feed fault reruns one pair run only after that, so
+signoff/ermo_iq.toml ended at 105.9 minutes, while signoff/ermo.toml ended
+at 85.9 and signoff/ermo_vco.toml at 81.3. signoff/pending lists
+the miss as ci_time.
 
-CI runs both sign-off configurations side by side. signoff starts the runs
-of a configuration in the order of its rows, so the 13 tune and 3 startup
-runs of the locked rows stand ahead of steps. Where the steps transient can
-be raised, signoff/ermo.toml takes two slots a core, so the short startup
-runs hand their slots to steps within minutes and the other runs share the
-cores that steps leaves. Elsewhere it takes a slot a core. A configuration
-plants its faults after its last row, so the latch-length fault's three
-model runs follow the last steps run. signoff/ermo_vco.toml, which holds
-the restorer rows, the drawn core's DRC and LVS and two planted faults,
-runs at the lowest priority with a slot a core. The table below gives the
-course of the run.
+CI runs the three sign-off configurations side by side at nice 0.
+signoff/ermo.toml takes two slots a core where the steps transient can be
+raised (as root), signoff/ermo_vco.toml half a slot a core and
+signoff/ermo_iq.toml six slots, whose first row is pair_counts, raised as
+steps is. A configuration plants its faults after its last row. The table
+below gives the course of the run.
 
 | Step | Minutes into CI |
 |---|---|
-| Tools, unit tests and layout done | 0.9 |
-| Steps runs start | 5.5 to 6.3 |
-| Main configuration's tune runs end (13, side by side) | 17.6 to 22.0 |
-| Main configuration's model runs end (9) | 37.5 to 43.7 |
-| signoff/ermo_vco.toml spec ends | 48.0 |
-| signoff/ermo_vco.toml faults end, SIGNOFF PASS | 53.2 |
-| Last steps run (fast_hot) ends, signoff/ermo.toml spec ends | 70.4 |
-| signoff/ermo.toml faults end, SIGNOFF PASS | 76.4 |
-
-signoff/ermo.toml met all 25 rows and caught both of its faults
-(comb_delay, and latch_length, whose patched core read 68.3 / 74.8 /
-65.7 dB on dynamic_range_512). signoff/ermo_vco.toml met its four rows and
-caught both of its faults. Every transistor figure of section 1 that this
-run makes equals the one given there, so do the model rows, and the model
-agreement read 0.28 / 0.00 / 0.24% at tt / slow_cold / fast_hot. In the
-same run the tune bench with its 10 mismatch samples at tt read 0.109 to
-0.139% and 6.67 to 6.70 MHz, startup with 10 samples 0.9994 to 1.0049, and
-the model with two samples at each corner 77.7 to 82.3 dB at OSR 512.
+| Tools, unit tests and layout done | 1.3 |
+| signoff/ermo_vco.toml spec ends | 45.3 |
+| signoff/ermo.toml spec ends (last model runs) | 73.4 |
+| signoff/ermo_vco.toml faults end, SIGNOFF PASS | 81.3 |
+| signoff/ermo.toml faults end, SIGNOFF PASS | 85.9 |
+| signoff/ermo_iq.toml spec ends (pair runs, 81 to 86 minutes each) | 87.1 |
+| signoff/ermo_iq.toml faults end, SIGNOFF FAIL | 105.9 |
 
 The table below gives every run of that `.ci/run`, as `.ci/run` prints it.
 `python3 -m ermo.runtimes` samples the processes of each run folder under
@@ -168,71 +163,82 @@ than in CPU time.
 
 | Run | CPU minutes | Wall minutes | Started, minutes in |
 |---|---|---|---|
-| ermo/cells/ermo_vco | 0.2 | 0.2 | 0.9 |
-| ermo_vco/drc | 0.4 | 0.9 | 0.9 |
-| ermo_vco/cells/ermo_vco | 0.2 | 0.2 | 0.9 |
-| ermo/spec/tune/fast_hot | 7.2 | 20.9 | 1.1 |
-| ermo/spec/tune/tt_sample_4 | 6.4 | 18.8 | 1.1 |
-| ermo/spec/tune/slow_cold | 5.9 | 16.5 | 1.1 |
-| ermo/spec/tune/tt_sample_2 | 6.3 | 17.8 | 1.1 |
-| ermo/spec/startup/slow_cold | 2.1 | 4.3 | 1.1 |
-| ermo/spec/tune/tt_sample_8 | 6.2 | 17.7 | 1.1 |
-| ermo/spec/startup/tt | 2.2 | 4.6 | 1.1 |
-| ermo/spec/tune/tt_sample_1 | 6.2 | 17.8 | 1.1 |
-| ermo/spec/tune/tt_sample_7 | 6.2 | 17.8 | 1.1 |
-| ermo/spec/tune/tt_sample_9 | 6.2 | 17.2 | 1.1 |
-| ermo/spec/startup/fast_hot | 2.4 | 5.1 | 1.1 |
-| ermo/spec/tune/tt_sample_10 | 6.4 | 18.3 | 1.1 |
-| ermo/spec/tune/tt_sample_5 | 6.3 | 18.0 | 1.1 |
-| ermo/spec/tune/tt | 6.3 | 18.1 | 1.1 |
-| ermo/spec/tune/tt_sample_6 | 6.2 | 17.6 | 1.1 |
-| ermo/spec/tune/tt_sample_3 | 6.2 | 17.6 | 1.1 |
-| ermo_vco/spec/tune/slow_cold | 4.3 | 45.8 | 1.2 |
-| ermo_vco/spec/tune/tt | 4.5 | 46.0 | 1.2 |
-| ermo_vco/spec/tune/fast_hot | 5.3 | 46.6 | 1.2 |
-| ermo/spec/steps/tt | 67.0 | 61.8 | 5.5 |
-| ermo/spec/steps/slow_cold | 61.8 | 57.1 | 5.8 |
-| ermo/spec/steps/fast_hot | 70.1 | 64.1 | 6.3 |
-| ermo/spec/model/tt | 6.7 | 20.5 | 17.7 |
-| ermo/spec/model/slow_cold | 6.2 | 19.2 | 18.3 |
-| ermo/spec/model/fast_hot | 7.4 | 22.1 | 18.7 |
-| ermo/spec/cic/tt | 0.1 | 0.3 | 18.8 |
-| ermo/spec/reset/tt | 0.0 | 0.0 | 18.9 |
-| ermo/spec/logic/tt | 0.0 | 0.1 | 18.9 |
-| ermo/spec/flow/tt | 5.4 | 12.2 | 19.0 |
-| ermo/spec/startup_samples/tt_sample_1 | 2.2 | 7.7 | 19.0 |
-| ermo/spec/startup_samples/tt_sample_2 | 2.3 | 8.1 | 19.0 |
-| ermo/spec/startup_samples/tt_sample_3 | 2.2 | 7.8 | 19.1 |
-| ermo/spec/startup_samples/tt_sample_4 | 2.2 | 7.8 | 19.1 |
-| ermo/spec/startup_samples/tt_sample_5 | 2.2 | 7.9 | 19.2 |
-| ermo/spec/startup_samples/tt_sample_6 | 2.2 | 7.6 | 19.3 |
-| ermo/spec/startup_samples/tt_sample_7 | 2.2 | 7.6 | 19.4 |
-| ermo/spec/startup_samples/tt_sample_8 | 2.2 | 7.8 | 20.0 |
-| ermo/spec/startup_samples/tt_sample_9 | 2.1 | 7.3 | 22.1 |
-| ermo/spec/startup_samples/tt_sample_10 | 1.9 | 5.5 | 26.8 |
-| ermo/spec/model/tt_sample_1 | 6.3 | 15.9 | 26.9 |
-| ermo/spec/model/tt_sample_2 | 6.2 | 15.9 | 27.0 |
-| ermo/spec/model/slow_cold_sample_1 | 6.1 | 15.8 | 27.0 |
-| ermo/spec/model/slow_cold_sample_2 | 5.8 | 15.3 | 27.1 |
-| ermo/spec/model/fast_hot_sample_1 | 6.8 | 16.6 | 27.1 |
-| ermo/spec/model/fast_hot_sample_2 | 6.8 | 16.4 | 27.2 |
-| ermo/spec/modes/tt | 3.1 | 8.8 | 27.8 |
-| ermo/spec/modes/slow_cold | 3.0 | 7.9 | 29.4 |
-| ermo/spec/modes/fast_hot | 3.7 | 9.6 | 31.2 |
-| ermo/spec/readout/tt | 3.9 | 9.4 | 32.3 |
-| ermo/spec/readout/slow_cold | 3.9 | 7.2 | 36.6 |
-| ermo/spec/readout/fast_hot | 4.1 | 6.8 | 37.4 |
-| ermo_vco/faults/inverted_restorer/run/cells/ermo_vco | 0.2 | 0.1 | 48.0 |
-| ermo_vco/faults/segment_strap/run/cells/ermo_vco | 0.1 | 0.1 | 48.0 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/tt | 4.5 | 4.5 | 48.2 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/fast_hot | 4.9 | 5.0 | 48.2 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/slow_cold | 4.0 | 4.0 | 48.2 |
-| ermo/faults/comb_delay/run/spec/cic/tt | 0.1 | 0.1 | 70.4 |
-| ermo/faults/latch_length/run/cells/ermo_vco | 0.2 | 0.1 | 70.5 |
-| ermo/faults/latch_length/run/spec/model/tt | 4.8 | 5.0 | 70.7 |
-| ermo/faults/latch_length/run/spec/model/slow_cold | 4.3 | 4.5 | 70.7 |
-| ermo/faults/latch_length/run/spec/model/fast_hot | 5.4 | 5.7 | 70.7 |
-| all 64 runs | 437.9 | | |
+| ermo_iq/spec/pair/slow_cold | 37.7 | 81.0 | 1.3 |
+| ermo_iq/spec/pair/tt | 39.9 | 82.0 | 1.3 |
+| ermo_iq/spec/pair/tt_sample_2 | 47.4 | 85.8 | 1.3 |
+| ermo_iq/spec/pair/tt_sample_1 | 44.5 | 83.8 | 1.3 |
+| ermo_iq/spec/pair/fast_hot | 45.5 | 83.9 | 1.3 |
+| ermo_iq/spec/pair_counts/tt | 65.6 | 77.0 | 1.3 |
+| ermo/cells/ermo_vco | 0.3 | 0.8 | 1.3 |
+| ermo_vco/cells/ermo_vco | 0.3 | 0.7 | 1.3 |
+| ermo_vco/drc | 0.6 | 0.6 | 1.3 |
+| ermo_vco/spec/tune/slow_cold | 5.3 | 33.1 | 2.1 |
+| ermo_vco/spec/tune/tt | 5.7 | 36.2 | 2.1 |
+| ermo_vco/spec/tune/fast_hot | 6.7 | 43.2 | 2.1 |
+| ermo/spec/tune/tt | 5.7 | 36.0 | 2.1 |
+| ermo/spec/tune/tt_sample_5 | 5.8 | 36.4 | 2.1 |
+| ermo/spec/tune/tt_sample_4 | 5.8 | 36.5 | 2.1 |
+| ermo/spec/startup/fast_hot | 2.3 | 10.2 | 2.1 |
+| ermo/spec/startup/tt | 2.1 | 9.3 | 2.1 |
+| ermo/spec/tune/tt_sample_1 | 5.8 | 37.1 | 2.1 |
+| ermo/spec/tune/tt_sample_3 | 5.7 | 35.7 | 2.1 |
+| ermo/spec/tune/tt_sample_6 | 5.7 | 36.6 | 2.1 |
+| ermo/spec/tune/tt_sample_7 | 5.8 | 36.3 | 2.1 |
+| ermo/spec/tune/tt_sample_8 | 5.7 | 36.3 | 2.1 |
+| ermo/spec/tune/tt_sample_9 | 5.7 | 36.4 | 2.1 |
+| ermo/spec/tune/slow_cold | 5.3 | 34.4 | 2.1 |
+| ermo/spec/tune/tt_sample_2 | 5.8 | 37.2 | 2.1 |
+| ermo/spec/tune/fast_hot | 6.6 | 42.5 | 2.1 |
+| ermo/spec/tune/tt_sample_10 | 5.8 | 37.8 | 2.1 |
+| ermo/spec/startup/slow_cold | 2.0 | 8.9 | 2.1 |
+| ermo/spec/steps/tt | 38.9 | 39.2 | 11.1 |
+| ermo/spec/steps/slow_cold | 35.2 | 36.8 | 11.4 |
+| ermo/spec/steps/fast_hot | 41.2 | 42.4 | 12.4 |
+| ermo/spec/model/tt | 6.6 | 28.8 | 36.6 |
+| ermo/spec/model/slow_cold | 6.1 | 26.5 | 37.9 |
+| ermo/spec/model/fast_hot | 7.4 | 30.3 | 38.2 |
+| ermo/spec/cic/tt | 0.1 | 0.5 | 38.5 |
+| ermo/spec/reset/tt | 0.0 | 0.0 | 38.5 |
+| ermo/spec/logic/tt | 0.0 | 0.2 | 38.6 |
+| ermo/spec/flow/tt | 5.4 | 17.3 | 38.6 |
+| ermo/spec/startup_samples/tt_sample_1 | 2.1 | 11.4 | 38.6 |
+| ermo/spec/startup_samples/tt_sample_2 | 2.0 | 11.2 | 38.7 |
+| ermo/spec/startup_samples/tt_sample_3 | 2.1 | 11.2 | 38.8 |
+| ermo/spec/startup_samples/tt_sample_4 | 2.1 | 11.0 | 38.8 |
+| ermo/spec/startup_samples/tt_sample_5 | 2.0 | 10.9 | 39.0 |
+| ermo/spec/startup_samples/tt_sample_6 | 2.1 | 11.0 | 39.2 |
+| ermo/spec/startup_samples/tt_sample_7 | 2.1 | 10.9 | 39.4 |
+| ermo/spec/startup_samples/tt_sample_8 | 2.1 | 10.8 | 40.0 |
+| ermo/spec/startup_samples/tt_sample_9 | 2.2 | 9.4 | 44.7 |
+| ermo_vco/faults/inverted_restorer/run/cells/ermo_vco | 0.4 | 1.8 | 45.8 |
+| ermo_vco/faults/segment_strap/run/cells/ermo_vco | 0.4 | 1.7 | 45.9 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/tt | 5.9 | 20.5 | 47.6 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/slow_cold | 5.5 | 19.7 | 47.6 |
+| ermo/spec/startup_samples/tt_sample_10 | 2.2 | 8.3 | 48.3 |
+| ermo/spec/model/tt_sample_1 | 6.6 | 21.6 | 49.8 |
+| ermo/spec/model/tt_sample_2 | 7.0 | 22.7 | 49.9 |
+| ermo/spec/model/slow_cold_sample_1 | 6.4 | 20.9 | 49.9 |
+| ermo/spec/model/slow_cold_sample_2 | 6.1 | 20.4 | 50.0 |
+| ermo/spec/model/fast_hot_sample_1 | 7.4 | 23.3 | 50.0 |
+| ermo/spec/model/fast_hot_sample_2 | 7.4 | 23.1 | 50.3 |
+| ermo/spec/modes/tt | 3.3 | 11.9 | 50.3 |
+| ermo/spec/modes/slow_cold | 3.2 | 11.7 | 50.4 |
+| ermo/spec/modes/fast_hot | 3.7 | 13.6 | 50.8 |
+| ermo/spec/readout/tt | 3.9 | 13.2 | 54.2 |
+| ermo/spec/readout/slow_cold | 4.0 | 13.1 | 54.8 |
+| ermo/spec/readout/fast_hot | 4.0 | 13.0 | 55.9 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/fast_hot | 7.0 | 13.9 | 67.4 |
+| ermo/faults/comb_delay/run/spec/cic/tt | 0.1 | 0.2 | 73.5 |
+| ermo/faults/latch_length/run/cells/ermo_vco | 0.3 | 0.6 | 73.7 |
+| ermo/faults/latch_length/run/spec/model/fast_hot | 7.1 | 11.5 | 74.4 |
+| ermo/faults/latch_length/run/spec/model/tt | 6.4 | 10.8 | 74.4 |
+| ermo/faults/latch_length/run/spec/model/slow_cold | 5.9 | 10.4 | 74.4 |
+| ermo_iq/spec/cic_iq/tt | 0.1 | 0.2 | 78.4 |
+| ermo_iq/spec/reset_iq/tt | 0.0 | 0.0 | 78.6 |
+| ermo_iq/spec/flow_iq/tt | 7.5 | 7.3 | 78.6 |
+| ermo_iq/faults/comb_cross/run/spec/cic_iq/tt | 0.1 | 0.1 | 87.1 |
+| ermo_iq/faults/q_feed_width/run/spec/pair/tt | 36.3 | 18.8 | 87.1 |
+| all 75 runs | 688.9 | | |
 
 The run of commit 02465c0, with the model in Icarus, white noise only and
 the drawn core's configuration repeating the nominal model runs for the
@@ -401,6 +407,43 @@ ermo_cic_iq) on a complex tone at +11 kHz and -6 dBFS and at -60 dBFS. The
 pair_counts bench runs ermo_iq on the steps bench's settings with 0.7 V on I
 and 0.9 V on Q, then 1.0 V on both. The table below gives every pair row.
 
-PAIR_TABLE
+| Row | tt | slow_cold | fast_hot | Limit | Bench |
+|---|---|---|---|---|---|
+| Gain mismatch (%) | 0.0000 | 0.0087 | 0.0000 | at most 1 | pair |
+| Gain mismatch, 2 mismatch samples (%) | 0.0535, 0.1936 | | | at most 1 | pair |
+| Tuning slope I / Q (MHz/V) | 10.6419 / 10.6419 | 9.7218 / 9.7227 | 12.2646 / 12.2646 | | pair |
+| Pull, input-referred (dBFS) | -96.8 | -103.1 | -106.8 | at most -84 | pair |
+| Pull I / Q (Hz) | 17.4 / 30.8 | 13.6 / 11.3 | 4.0 / 11.2 | | pair |
+| Pair start (us) | 0.617 | 0.959 | 0.394 | at most 1.0 | pair |
+| Mode ratio I / Q | 0.9972 / 0.9973 | 0.9972 / 0.9973 | 0.9975 / 0.9976 | 0.9 to 1.1 | pair |
+| Image rejection, model (dB) | 106.9 | 80.8 | 105.8 | at least 40 | pair |
+| Image rejection, 2 mismatch samples, model (dB) | 63.6, 62.1 | | | at least 40 | pair |
+| Dynamic range I / Q at OSR 512, both at -60 dBFS, model (dB) | 79.4 / 80.2 | 82.6 / 83.5 | 77.9 / 78.8 | at least 74 | pair |
+| Count errors in 150 clocks | 0 | | | 0 | pair_counts |
+| Mean against the ring-phase prediction (% of span) | 0.00 | | | at most 1.0 | pair_counts |
+| Power, both channels at 1.0 V (uW) | 440 | | | at most 720 | pair_counts |
+| Decimator words differing from the reference | 0 of 4494 | | | 0 | cic_iq |
+| Unknown output bits after reset | 0 | | | 0 | reset_iq |
+| Setup / hold slack, slow and fast (ns) | 28.77 / 0.165 | | | at least 0 | flow_iq |
+| Router violations | 0 | | | 0 | flow_iq |
 
-PAIR_SOURCES
+Every figure of the table comes from the CI run of commit 5aca12a
+(section 1.1) on the pair's schematic, and the image rejection and dynamic
+range rows come from the pair's model. Before each core had its
+decoupling capacitor, the pull read -106.5 dBFS at tt over 21 us, at the
+bench's own floor (-104.5 dBFS for the same pair with ideal supplies and no
+coupling capacitors). With the capacitors and the 18 us run it reads
+-96.8 dBFS, 12.8 dB inside the limit (design notes, section 8.2).
+`make pair-mismatch` has no recorded result yet. Its 14 sampled sweeps ran
+at nice 19 beside the CI run and reached their 60-minute limit unfinished,
+and signoff/pending lists the record as missing. The two samples at tt in
+CI read gain errors of 0.053 and 0.194% and image rejections of 63.6 and
+62.1 dB.
+
+`make pair-counts`, run on the pair before each core's decoupling
+capacitor, found no count error in 150 clocks at fast_hot, means equal to
+their predictions and 583 uW at 1.0 V on both inputs. At slow_cold it
+stops, because with 0.7 V on I the last phase starts at 1.316 us, after the
+1 us start limit, and signoff/pending lists that miss. The pair is not
+drawn yet, and its drawing, extraction and LVS fault stand in
+signoff/pending too.
