@@ -123,7 +123,7 @@ def sweep_only(folder, root):
         used, _ = finish(folder, run)
         run = None
         sweep = pair_sweep.results(folder, vdd)
-    except Exception as error:
+    except (RecordError, ValueError, OSError) as error:
         ngspice.stop(run)
         print(f"pair: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
@@ -164,7 +164,7 @@ def whole(folder, root):
 
         pulls = {channel: coupling[f"pull_hz_{channel}"] for channel in CHANNELS}
         found, model_cpu = model_figures(folder, root, parameters, pulls)
-    except Exception as error:
+    except (RecordError, ValueError, OSError) as error:
         stop_all(runs)
         print(f"pair: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
