@@ -1471,3 +1471,82 @@ machine with the main configuration's runs, and the 90-minute bound of the
 pair's plan is missed by about 16 minutes. The sampled sweeps of ``make
 pair-mismatch``, run at nice 19 beside that CI run, all reached their
 60-minute limit unfinished, so that record is still missing.
+
+8.8 Pair runs out of time in CI
+-------------------------------
+
+The whole .ci/run of commit b9a06ca (the bench of 5aca12a, with its error
+handling narrowed) ended with exit status 1 after 92.3 minutes (5,540 s):
+the pair runs at fast_hot and on both mismatch samples reached their
+90-minute limit unfinished, with 46 to 47 CPU minutes used in those 90
+minutes. The three configurations had 26 slots on eight cores, so about 30
+simulations shared the machine from the start, and only the steps and
+pair_counts transients, raised ten nice levels, kept a whole core. The
+crowding also made the work itself larger. A pair sweep took 1,023 to
+1,461 CPU seconds in the CI runs, where the same deck took 802 s beside
+about ten other simulations, and eight copies of a 4 us cut of it took 102
+to 110 CPU s each side by side, 17 copies 122 to 125 s. The machine ran out
+of time on work that crowding had made (695 CPU minutes in 92 minutes).
+
+The fix sizes the work and the slots together. The pair sweep is shorter
+(section 8.9), a mismatch sample runs no beat run (section 8.10), the
+configurations take five, three and one slot (main, pair, drawn core, the
+last at nice 5), and the pair bench raises its sweep and beat run five nice
+levels where the system allows it, under the steps and pair_counts
+transients. Counted at the rates measured with about ten simulations side
+by side (a pair sweep 10 to 13 CPU minutes, a beat run 15 to 19), the
+whole run needs about 430 CPU minutes.
+
+8.9 Pair sweep: shorter windows, whole periods and a 0.2 ns step
+----------------------------------------------------------------
+
+The pair sweep first took the tune bench's schedule (windows of 2.4 periods
+of a ring 20% slower than slow_cold, 0.3 us of settling, 23.9 us). It now
+takes windows of 1.8 such periods and 0.15 us of settling, 16.9 us in all.
+Moving each window 0.1 us earlier into its settling time changed the
+frequencies read at slow_cold and on a mismatch sample at tt by -53 to +54
+ppm with no sign in common, so no settling tail is left at 0.15 us. The
+window still holds a period of a ring at 0.55 of that slowest ring, which
+the planted Q feed fault comes close to (its Q ring reads 1.29, 2.11 and
+2.89 MHz at 0.6, 0.8 and 1.0 V, 0.72 of the slowest ring at 1.0 V).
+
+The shorter windows showed that the frequency fit leant on mismatch. The
+tune bench fits one line through every restored edge of a window, which
+mismatch biases when the window is not a whole number of periods long,
+because each restorer's delay offsets its own edges. On the first mismatch
+sample at tt the gain error read 0.0535% with 2.4-period windows and
+0.0198% with 1.8-period windows, both with that fit. The pair sweep now
+reads each phase and edge kind's whole periods apart (a common slope, one
+intercept for each phase and kind), which a fixed offset cannot move. The
+same record then reads 0.0303%. On a made-up record with offsets of 0.004
+of a turn the one-line fit was 382 ppm off and the grouped fit exact
+(tests/test_pair_sweep.py).
+
+At the tune bench's 0.5 ns step the shorter sweep stopped with "timestep
+too small" at vdd_wire at fast_hot (15.5 us in) and on the second mismatch
+sample at tt (13.7 us in), where the longer sweep had run through, so the
+abort depends on the path of the run, not on the schedule. The beat run at
+0.2 ns had run through in every run so far, and the sweep now takes the
+same step, which also holds the turn frequency's jitter to about 7 ppm
+against 35.
+
+8.10 Gain rows before the beat run
+----------------------------------
+
+In the CI run of 5aca12a the planted Q feed fault made the pair bench stop
+at its start check (the Q ring had not risen three times by 1 us), before
+it printed the gain row, so signoff counted no catch. The bench now prints
+the sweep's rows as soon as the sweep is read. The start is a figure that
+the pair_start row judges, not a check inside the bench, and a beat run
+whose rings give no beat (a phase that never rises three times, fewer than
+three beats, edges out of ring order) leaves the pull, mode and model rows
+without a line, so they fail, while the bench exits 0 because no
+simulation failed. A patched copy at tt (``signoff sim
+signoff/ermo_iq.toml pair --corner tt``) read a gain mismatch of 164.6%, a
+start of 1.384 us and a pull of -93.4 dBFS, and the fault is aimed at
+iq_gain_mismatch again.
+
+A mismatch sample of the pair bench runs the sweep and the model but no
+beat run: the pull, start and mode rows hold the nominal corners, and the
+sample's model couples its rings by the pull at the iq_pull bound (-84
+dBFS, about 134 Hz at tt), more than any corner's measured pull.

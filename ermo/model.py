@@ -96,8 +96,9 @@ def sweep_results(folder, vdd):
     }
 
 
-def window_at(level):
-    for value, start, stop in tune.windows():
+def window_at(level, spans=None):
+    """(start, stop) of the window at level, in spans or the tune bench's windows."""
+    for value, start, stop in (spans or tune.windows()):
         if abs(value - level) < 1e-9:
             return start, stop
     raise ValueError(f"the sweep has no window at {level} V")

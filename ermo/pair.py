@@ -19,6 +19,12 @@ SMALL = -60.0
 OFFSET_V = model.OFFSET_V
 WORDS = model.WORDS
 
+# The sweep and the beat run are raised this many nice levels where the
+# system allows it (as root), so that in CI they keep their cores beside
+# the main configuration's short runs, and stay under the steps and
+# pair_counts transients, which are raised ten.
+AHEAD = 5
+
 # Q takes the seed that a second model_tb channel would, so the two rings
 # draw independent noise.
 SEEDS = {"i": model.SEED, "q": model.SEED + 7919}
@@ -32,7 +38,7 @@ SOURCES = ["benches/model_iq_tb.sv", "rtl/ermo_ring_model.sv", "rtl/ermo_input_n
 
 def frequency_noise(channel, cell_noise):
     """S_f of one channel (Hz^2/Hz) from its own sweep and the cell's .noise, an estimate."""
-    start, stop = model.window_at(noise.LEVEL)
+    start, stop = model.window_at(noise.LEVEL, pair_sweep.windows())
     missing = [name for name in (column("p0"), column("n0")) if name not in channel["record"]]
     if missing:
         raise RecordError(f"the pair sweep keeps no {', '.join(missing)}, so the crossing slew is unknown")
@@ -138,31 +144,70 @@ def print_sweep(sweep):
     print(f"slope_q_hz_per_v = {sweep['slope_q']:.6g}")
 
 
+def without_beat(miss):
+    """The end of a bench whose simulations ran but whose rings gave no beat.
+
+    The sweep's rows are printed already and the start is printed when the
+    rings started at all. The pull, mode and model rows get no line, so they
+    fail, and the exit status stays 0 because no simulation failed.
+    """
+    print(f"pair: the beat run gives no beat figures: {miss}", file=sys.stderr)
+    print(f"# pair: the beat run gives no pull, mode or model figures: {miss}")
+    if miss.start_us is not None:
+        print(f"start_us = {miss.start_us:.6g}")
+    return 0
+
+
+def mismatch_sample():
+    """signoff sets SIGNOFF_SEED for a mismatch sample and leaves it empty at the nominal corners."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
 def whole(folder, root):
+    """Sweep, beat run and noise side by side, then the coupled model.
+
+    A mismatch sample runs no beat run: the pull, start and mode rows hold
+    the nominal corners, and its model couples the rings by the pull at the
+    iq_pull row's bound, which no corner's measured pull reaches.
+    """
     began = monotonic()
+    sample = mismatch_sample()
     runs = []
+    pull_cpu = 0.0
     try:
         vdd, header, netlist = ngspice.bench_inputs()
-        runs.append(pair_sweep.start(folder, header, netlist, root))
-        runs.append(pull.start(folder, header, netlist, root))
+        runs.append(pair_sweep.start(folder, header, netlist, root, ahead=AHEAD))
+        if not sample:
+            runs.append(pull.start(folder, header, netlist, root, ahead=AHEAD))
         cell_noise, noise_cpu = noise.run(folder, header, netlist, root)
         band = cell_noise["input"]
 
         sweep_cpu, _ = finish(folder, runs[0])
         sweep = pair_sweep.results(folder, vdd)
-        print(f"# pair: sweep done in {sweep_cpu:.0f} CPU s, {monotonic() - began:.0f} s in", flush=True)
+        print(f"# pair: sweep done in {sweep_cpu:.0f} CPU s, {monotonic() - began:.0f} s in")
+        print_sweep(sweep)
         parameters = {}
         for channel in CHANNELS:
             parameters[channel] = folder / f"model_{channel}.txt"
             write_channel(parameters[channel], sweep[channel], frequency_noise(sweep[channel], cell_noise), band,
                           SEEDS[channel])
 
-        pull_cpu, _ = finish(folder, runs[1])
-        coupling = pull.results(folder, vdd, sweep["slope_i"], sweep["slope_q"])
-        print(f"# pair: beat run done in {pull_cpu:.0f} CPU s, {monotonic() - began:.0f} s in", flush=True)
-        runs = []
+        if sample:
+            runs = []
+            pulls = {channel: pull.bound_hz(sweep[f"slope_{channel}"]) for channel in CHANNELS}
+            print(f"# pair: mismatch sample: no beat run; the model couples the rings by the iq_pull bound, "
+                  f"{pull.BOUND_DBFS:g} dBFS, {pulls['i']:.1f} Hz on I and {pulls['q']:.1f} Hz on Q", flush=True)
+            coupling = None
+        else:
+            pull_cpu, _ = finish(folder, runs[1])
+            runs = []
+            print(f"# pair: beat run done in {pull_cpu:.0f} CPU s, {monotonic() - began:.0f} s in", flush=True)
+            try:
+                coupling = pull.results(folder, vdd, sweep["slope_i"], sweep["slope_q"])
+            except pull.RingMiss as miss:
+                return without_beat(miss)
+            pulls = {channel: coupling[f"pull_hz_{channel}"] for channel in CHANNELS}
 
-        pulls = {channel: coupling[f"pull_hz_{channel}"] for channel in CHANNELS}
         found, model_cpu = model_figures(folder, root, parameters, pulls)
     except (RecordError, ValueError, OSError) as error:
         stop_all(runs)
@@ -171,12 +216,12 @@ def whole(folder, root):
 
     print(f"# pair: CPU seconds: sweep {sweep_cpu:.0f}, beat run {pull_cpu:.0f}, noise {noise_cpu:.1f}, "
           f"Verilator build {model.BUILD_CPU['seconds']:.0f} and runs {model_cpu:.0f}; {monotonic() - began:.0f} s in all")
-    print(f"# pair: beat {coupling['beat_hz'] / 1e3:.1f} kHz, {coupling['beats']:g} beats after the start")
     print("# pair: the model's noise is an estimate from .noise of one biased delay cell")
-    print_sweep(sweep)
-    print(f"iq_pull_dbfs = {coupling['iq_pull_dbfs']:.6g}")
-    for name in ("pull_hz_i", "pull_hz_q", "start_us", "mode_ratio_i", "mode_ratio_q"):
-        print(f"{name} = {coupling[name]:.6g}")
+    if coupling is not None:
+        print(f"# pair: beat {coupling['beat_hz'] / 1e3:.1f} kHz, {coupling['beats']:g} beats after the start")
+        print(f"iq_pull_dbfs = {coupling['iq_pull_dbfs']:.6g}")
+        for name in ("pull_hz_i", "pull_hz_q", "start_us", "mode_ratio_i", "mode_ratio_q"):
+            print(f"{name} = {coupling[name]:.6g}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -8,16 +8,34 @@ import numpy as np
 from . import ngspice, tune
 from .clocked import control
 from .tuning import fit_line, polynomial
-from .waveform import RecordError, read_record
+from .waveform import RecordError, crossings, read_record, within
 
 CHANNELS = ["i", "q"]
 STAGES = 11
 SOURCE_OHMS = 100.0
 RAMP = 5e-9
+# The beat run's 0.2 ns step. At the tune bench's 0.5 ns the pair behind its
+# bond wires stopped with "timestep too small" at vdd_wire in two of five
+# sweeps (fast_hot and a mismatch sample at tt), and no run at 0.2 ns has;
+# it also holds the turn frequency's jitter to about 7 ppm against 35.
 OPTIONS = ".option method=gear reltol=1e-3"
 TRAN_STEP = 0.1e-9
-MAX_STEP = 0.5e-9
+MAX_STEP = 0.2e-9
 RECORD = "pair_sweep.dat"
+
+# The tune bench's 17 levels with windows of 1.8 periods of its slowest
+# ring, against 2.4, and 0.15 us of settling after each step, against 0.3:
+# 16.9 us of two cores in place of 23.9. The phase fit needs a period of
+# edges, so a window still reads a ring down to 0.55 of that slowest ring,
+# as a Q core with four times its feed resistance is (0.72 of it at 1.0 V),
+# and the input route settles in a few ns.
+PERIODS = 1.8
+SETTLE = 0.15e-6
+
+
+def windows():
+    """(level, start, stop) of each of the pair sweep's windows."""
+    return tune.windows(PERIODS, SETTLE)
 
 
 def phase(channel, index):
@@ -85,15 +103,15 @@ def readout_loads():
 # ----------------------------------------------------------------------------
 
 def schedule():
-    """Input PWL of benches/tune.sp: the first level from 50 ns, then a 5 ns step at each level start."""
+    """Input PWL as in benches/tune.sp on the shorter schedule: the first level from 50 ns, then a 5 ns step at each level start."""
     points = [(0.0, 0.0), (50e-9, tune.LEVELS[0])]
-    for begin, before, after in zip(tune.level_starts()[1:], tune.LEVELS, tune.LEVELS[1:]):
+    for begin, before, after in zip(tune.level_starts(PERIODS, SETTLE)[1:], tune.LEVELS, tune.LEVELS[1:]):
         points += [(begin, before), (begin + RAMP, after)]
     return "pwl(" + " ".join(f"{moment:.6g} {level:.4f}" for moment, level in points) + ")"
 
 
 def deck(header, netlist):
-    stop = tune.windows()[-1][2]
+    stop = windows()[-1][2]
     lines = [
         "ERMO pair_sweep: both cores of ermo_vco_iq over 17 input levels",
         f'.include "{header}"',
@@ -114,10 +132,13 @@ def deck(header, netlist):
     return "\n".join(lines)
 
 
-def start(folder, header, netlist, root):
-    """Writes the deck in folder and starts ngspice on it. root is the project, kept for the benches' common call."""
+def start(folder, header, netlist, root, ahead=0):
+    """Writes the deck in folder and starts ngspice on it, raised ahead nice levels where allowed.
+
+    root is the project, kept for the benches' common call.
+    """
     (folder / "pair_sweep.sp").write_text(deck(header, netlist))
-    return ngspice.start(folder, "pair_sweep")
+    return ngspice.start(folder, "pair_sweep", ahead=ahead)
 
 
 # ----------------------------------------------------------------------------
@@ -134,16 +155,39 @@ def channel_record(record, channel):
     return named
 
 
+def frequency(record, start, stop, threshold):
+    """Ring frequency from the whole periods of every restored phase in a window.
+
+    Each phase and edge kind is its own group, so a fixed offset of one
+    phase's restorer, which mismatch gives, shifts its edges alike and
+    leaves the slope of edge time against turn count alone. A single line
+    through all the edges of a window that is not a whole number of
+    periods long would lean on such offsets. A group with one edge in the
+    window adds nothing, and two groups of two edges are the least.
+    """
+    lag, turn = [], []
+    for phase in tune.PHASES:
+        for edge in ("rise", "fall"):
+            edges = within(crossings(record["time"], record[tune.column(phase)], threshold, edge), start, stop)
+            if len(edges) >= 2:
+                lag += list(edges - np.mean(edges))
+                turn += list(np.arange(len(edges)) - (len(edges) - 1) / 2)
+    if len(lag) < 4:
+        raise RecordError(f"fewer than two whole periods of any phase between {start:.3g} and {stop:.3g} s")
+    lag, turn = np.asarray(lag), np.asarray(turn)
+    return float(np.sum(turn * turn) / np.sum(turn * lag))
+
+
 def channel_results(record, vdd):
     table = []
-    for level, begin, end in tune.windows():
+    for level, begin, end in windows():
         inside = (record["time"] >= begin) & (record["time"] < end)
         seen = float(np.mean(record["v(vin)"][inside]))
         if abs(seen - level) > 0.03:
             raise RecordError(f"input reads {seen:.3f} V in the window meant for {level:.3f} V")
-        table.append((level, tune.phase_frequency(record, begin, end, vdd / 2)))
+        table.append((level, frequency(record, begin, end, vdd / 2)))
     vin, ring = np.array(table).T
-    rising, falling = tune.edge_offsets(record, vdd / 2)
+    rising, falling = tune.edge_offsets(record, vdd / 2, windows())
     return {"table": table, "poly": polynomial(vin, ring), "rise": rising, "fall": falling, "record": record}
 
 
@@ -154,7 +198,7 @@ def gain_mismatch_pct(slope_i, slope_q):
 
 
 def results(folder, vdd):
-    record = read_record(folder / RECORD, COLUMNS, until=tune.windows()[-1][2])
+    record = read_record(folder / RECORD, COLUMNS, until=windows()[-1][2])
     found = {channel: channel_results(channel_record(record, channel), vdd) for channel in CHANNELS}
     for channel in CHANNELS:
         vin, ring = np.array(found[channel]["table"]).T

@@ -30,8 +30,9 @@ BEATS = 3
 RISES = 3
 HARMONICS = 3
 
-# Every phase must have toggled three times by the steps bench's start limit.
-START_LIMIT = 1e-6
+# The iq_pull row's bound. A mismatch sample's model couples its rings by
+# this pull, above every corner's measured pull, in place of a beat run.
+BOUND_DBFS = -84.0
 
 # A 0.2 ns step holds the turn frequency's numerical jitter to about 7 ppm rms,
 # against 35 ppm at the tune bench's 0.5 ns, for 15% more CPU time.
@@ -67,23 +68,38 @@ def deck(header, netlist, levels=(LEVEL_I, LEVEL_Q), stop=STOP, options=OPTIONS,
     return "\n".join(lines)
 
 
-def start(folder, header, netlist, root):
-    """Writes the deck in folder and starts ngspice on it. root is the project, kept for the benches' common call."""
+def start(folder, header, netlist, root, ahead=0):
+    """Writes the deck in folder and starts ngspice on it, raised ahead nice levels where allowed.
+
+    root is the project, kept for the benches' common call.
+    """
     (folder / "pull.sp").write_text(deck(header, netlist))
-    return ngspice.start(folder, "pull")
+    return ngspice.start(folder, "pull", ahead=ahead)
 
 
 # ----------------------------------------------------------------------------
 # Ring edges
 # ----------------------------------------------------------------------------
 
+class RingMiss(RecordError):
+    """The beat run's record is whole, but its rings do not give the beat figures.
+
+    start_us holds the start when the rings started at all, so that the bench
+    can print it. The pair_start row judges it against the start limit.
+    """
+
+    def __init__(self, message, start_us=None):
+        super().__init__(message)
+        self.start_us = start_us
+
+
 def start_time(record, channel, threshold):
     """Third rising edge of the slowest restored phase of one ring."""
     latest = 0.0
     for name in phase_columns(channel):
         rises = crossings(record["time"], record[name], threshold, "rise")
-        if len(rises) < RISES or rises[RISES - 1] > START_LIMIT:
-            raise RecordError(f"{name} had not risen {RISES} times by {START_LIMIT * 1e6:g} us")
+        if len(rises) < RISES:
+            raise RingMiss(f"{name} rose {len(rises)} times in the whole beat run, fewer than {RISES}")
         latest = max(latest, rises[RISES - 1])
     return latest
 
@@ -105,7 +121,7 @@ def ring_edges(record, channel, threshold, after):
     times, places = np.asarray(times)[order], np.asarray(places)[order]
     steps = (np.diff(places) + 0.5) % 1.0 - 0.5
     if len(times) < 2 * 2 * STAGES or np.any(np.abs(steps - 1 / 22) > 0.5 / 22):
-        raise RecordError(f"the restored edges of ring {channel.upper()} are missing or out of ring order")
+        raise RingMiss(f"the restored edges of ring {channel.upper()} are missing or out of ring order")
     return times
 
 
@@ -133,8 +149,8 @@ def wobble(moments, frequencies, beat_hz, begin, end):
     """
     inside = (moments >= begin) & (moments <= end)
     if np.count_nonzero(inside) < 4 * HARMONICS + 2:
-        raise RecordError(f"{np.count_nonzero(inside)} ring turns between {begin * 1e6:.3f} and {end * 1e6:.3f} us, "
-                          "too few for the beat")
+        raise RingMiss(f"{np.count_nonzero(inside)} ring turns between {begin * 1e6:.3f} and {end * 1e6:.3f} us, "
+                       "too few for the beat")
     time, values = moments[inside] - begin, frequencies[inside]
 
     def basis(moment):
@@ -160,7 +176,7 @@ def mode_ratio(record, channel, threshold):
     rises = [crossings(time, record[name], threshold, "rise") for name in columns]
     falls = crossings(time, record[columns[0]], threshold, "fall")
     if len(rises[0]) < 3:
-        raise RecordError(f"ring {channel.upper()} has too few turns for a mode ratio")
+        raise RingMiss(f"ring {channel.upper()} has too few turns for a mode ratio")
     ring_period = float(np.mean(np.diff(rises[0][-3:])))
     for begin in reversed(rises[0][:-1]):
         moment, complete = begin, True
@@ -173,7 +189,7 @@ def mode_ratio(record, channel, threshold):
         closing = falls[falls > moment]
         if complete and len(closing):
             return ring_period / (2.0 * (closing[0] - begin))
-    raise RecordError(f"no whole turn of ring {channel.upper()} in the record")
+    raise RingMiss(f"no whole turn of ring {channel.upper()} in the record")
 
 
 # ----------------------------------------------------------------------------
@@ -187,17 +203,32 @@ def dbfs(pull_hz, slope):
     return float(20 * np.log10(max(pull_hz, 1e-12) / slope / spectrum.FULL_SCALE_V))
 
 
+def bound_hz(slope):
+    """The pull at the row's bound, in Hz of a ring with this tuning slope; dbfs() inverted."""
+    if not np.isfinite(slope) or slope <= 0:
+        raise ValueError(f"a tuning slope of {slope:.4g} Hz/V gives no pull in Hz")
+    return float(slope * spectrum.FULL_SCALE_V * 10 ** (BOUND_DBFS / 20))
+
+
 def measure(record, vdd, slope_i, slope_q):
     threshold = vdd / 2
     start = max(start_time(record, channel, threshold) for channel in CHANNELS)
+    try:
+        return {**beat_figures(record, threshold, start, slope_i, slope_q), "start_us": start * 1e6}
+    except RingMiss as miss:
+        miss.start_us = start * 1e6
+        raise
 
+
+def beat_figures(record, threshold, start, slope_i, slope_q):
+    """Pull, beat and mode figures of the rings from their start on."""
     rings = {channel: turns(ring_edges(record, channel, threshold, start)) for channel in CHANNELS}
     last = min(moments[-1] for moments, _ in rings.values())
     means = [np.mean(frequencies[moments >= start]) for moments, frequencies in rings.values()]
     beat_hz = abs(means[1] - means[0])
     beats = (last - start) * beat_hz
     if beats < BEATS:
-        raise RecordError(f"{beats:.2f} beats of {beat_hz / 1e3:.1f} kHz follow the start, fewer than {BEATS}")
+        raise RingMiss(f"{beats:.2f} beats of {beat_hz / 1e3:.1f} kHz follow the start, fewer than {BEATS}")
     end = start + np.floor(beats) / beat_hz
 
     # The means over whole beats hold no part of the wobble
@@ -217,7 +248,6 @@ def measure(record, vdd, slope_i, slope_q):
         "iq_pull_dbfs": max(found["pull_dbfs_i"], found["pull_dbfs_q"]),
         "beat_hz": beat_hz,
         "beats": beats,
-        "start_us": start * 1e6,
         "mode_ratio_i": found["mode_ratio_i"],
         "mode_ratio_q": found["mode_ratio_q"],
     }

@@ -30,21 +30,25 @@ SOURCE_OHMS = 100.0
 RING = ["p0", "n0"]
 
 
-def window_length(level):
-    return round(PERIODS / (FLOOR_HZ + FLOOR_HZ_PER_V * (level - 0.6)) * 1e8) / 1e8
+def window_length(level, periods=PERIODS):
+    return round(periods / (FLOOR_HZ + FLOOR_HZ_PER_V * (level - 0.6)) * 1e8) / 1e8
 
 
-def level_starts():
-    """Moment at which the input reaches each level (the first is held from 50 ns)."""
+def level_starts(periods=PERIODS, settle=SETTLE):
+    """Moment at which the input reaches each level (the first is held from 50 ns).
+
+    periods and settle give another bench's shorter schedule over the same levels.
+    """
     starts = [LEAD]
     for level in LEVELS[:-1]:
-        starts.append(round((starts[-1] + SETTLE + window_length(level)) * 1e8) / 1e8)
+        starts.append(round((starts[-1] + settle + window_length(level, periods)) * 1e8) / 1e8)
     return starts
 
 
-def windows():
+def windows(periods=PERIODS, settle=SETTLE):
     """(level, start, stop) of each counting window."""
-    return [(level, begin + SETTLE, begin + SETTLE + window_length(level)) for level, begin in zip(LEVELS, level_starts())]
+    return [(level, begin + settle, begin + settle + window_length(level, periods))
+            for level, begin in zip(LEVELS, level_starts(periods, settle))]
 
 
 def column(name):
@@ -185,9 +189,9 @@ def window_offsets(record, start, stop, threshold):
     return rising, falling
 
 
-def edge_offsets(record, threshold):
-    """(rising, falling) offsets of the 11 phases, averaged over every window."""
-    found = [window_offsets(record, start, stop, threshold) for _, start, stop in windows()]
+def edge_offsets(record, threshold, spans=None):
+    """(rising, falling) offsets of the 11 phases, averaged over every window (spans, or the tune bench's)."""
+    found = [window_offsets(record, start, stop, threshold) for _, start, stop in (spans or windows())]
     rising = np.mean([pair[0] for pair in found], axis=0)
     falling = np.mean([pair[1] for pair in found], axis=0)
     worst = max(np.max(np.abs(rising)), np.max(np.abs(falling)))

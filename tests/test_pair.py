@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from ermo import model, noise, pair, pair_sweep, pull
-from ermo.tune import column, windows
+from ermo.tune import column
 from ermo.waveform import RecordError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -123,7 +123,7 @@ def test_uncoupled_pair_words_equal_single_runs(tmp_path, case):
 
 def sweep_channel(slew, ring, noisy=True):
     """A channel of the pair sweep whose p0 - n0 is a triangle of the given slew at the noise level."""
-    level, start, stop = next(window for window in windows() if abs(window[0] - noise.LEVEL) < 1e-9)
+    level, start, stop = next(window for window in pair_sweep.windows() if abs(window[0] - noise.LEVEL) < 1e-9)
     time = np.linspace(start - 50e-9, stop + 50e-9, 40001)
     period = 1 / ring
     difference = slew * period / 2 * (2 * np.abs(((time / period) % 1.0) - 0.5) - 0.5)
@@ -131,7 +131,7 @@ def sweep_channel(slew, ring, noisy=True):
     if noisy:
         record[column("p0")] = 0.3 + difference / 2
         record[column("n0")] = 0.3 - difference / 2
-    table = [(window[0], ring * window[0] / level) for window in windows()]
+    table = [(window[0], ring * window[0] / level) for window in pair_sweep.windows()]
     return {"table": table, "poly": [0, 0, 0, 0, ring / level, 0], "rise": np.full(11, 1e-3),
             "fall": np.full(11, -2e-3), "record": record}
 
@@ -187,7 +187,7 @@ def test_word_records_read_both_columns():
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
-                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_DIR", str(tmp_path))):
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_SEED", "")):
         monkeypatch.setenv(name, value)
     return tmp_path
 
@@ -197,7 +197,7 @@ def sleeper(folder, *arguments):
     return subprocess.Popen(["sleep", "60"]), monotonic()
 
 
-def refuse(*arguments):
+def refuse(*arguments, **options):
     raise RecordError("refused")
 
 
@@ -211,7 +211,7 @@ def test_bench_without_its_inputs_fails(monkeypatch, capsys):
 
 def test_failed_beat_run_stops_the_sweep(bench, monkeypatch, capsys):
     started = []
-    monkeypatch.setattr(pair_sweep, "start", lambda *arguments: started.append(sleeper(*arguments)) or started[-1])
+    monkeypatch.setattr(pair_sweep, "start", lambda *arguments, **options: started.append(sleeper(*arguments)) or started[-1])
     monkeypatch.setattr(pull, "start", refuse)
     assert pair.main([]) == 1
     assert started and started[0][0].poll() is not None
@@ -221,14 +221,14 @@ def test_failed_beat_run_stops_the_sweep(bench, monkeypatch, capsys):
 def test_failed_noise_run_stops_both_runs(bench, monkeypatch):
     started = []
     for module in (pair_sweep, pull):
-        monkeypatch.setattr(module, "start", lambda *arguments: started.append(sleeper(*arguments)) or started[-1])
+        monkeypatch.setattr(module, "start", lambda *arguments, **options: started.append(sleeper(*arguments)) or started[-1])
     monkeypatch.setattr(noise, "run", refuse)
     assert pair.main([]) == 1
     assert len(started) == 2 and all(run[0].poll() is not None for run in started)
 
 
 def test_missing_sweep_record_fails(bench, monkeypatch, capsys):
-    monkeypatch.setattr(pair_sweep, "start", lambda folder, *rest: pair.ngspice.start(folder, "empty"))
+    monkeypatch.setattr(pair_sweep, "start", lambda folder, *rest, **options: pair.ngspice.start(folder, "empty"))
     (bench / "empty.sp").write_text("deck that writes no record\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n")
     assert pair.main(["sweep"]) == 1
     assert "pair_sweep.dat: no such record" in capsys.readouterr().err
@@ -244,7 +244,7 @@ def test_bench_with_a_known_gain_error_reads_its_image(bench, monkeypatch, capsy
     cell = {"differential": 1e-6, "input": {"floor": 0.0, "flicker": 0.0}}
     monkeypatch.chdir(ROOT)
     for module in (pair_sweep, pull):
-        monkeypatch.setattr(module, "start", lambda *arguments: None)
+        monkeypatch.setattr(module, "start", lambda *arguments, **options: None)
     monkeypatch.setattr(pair, "finish", lambda folder, run: (1.0, 1.0))
     monkeypatch.setattr(pair_sweep, "results", lambda folder, vdd: sweep)
     monkeypatch.setattr(pull, "results", lambda folder, vdd, slope_i, slope_q: coupling, raising=False)
@@ -264,3 +264,50 @@ def test_bench_with_a_known_gain_error_reads_its_image(bench, monkeypatch, capsy
     stimulus = (bench / "iq_large_stimulus.txt").read_text().split()
     assert [float(value) for value in stimulus[5:]] == [40.0, 60.0]
     assert "seed 7920" in (bench / "model_q.txt").read_text()
+
+
+def test_rings_without_a_beat_leave_the_sweep_rows(bench, monkeypatch, capsys):
+    # The sweep's rows stand, the start is printed, and the beat rows get no line
+    sweep = {"i": sweep_channel(60e6, 4.7e6), "q": sweep_channel(60e6, 1.8e6),
+             "slope_i": 4.7e6 / 0.8, "slope_q": 1.8e6 / 0.8, "gain_mismatch_pct": 161.1}
+    cell = {"differential": 1e-6, "input": {"floor": 0.0, "flicker": 0.0}}
+
+    def no_beat(*arguments):
+        raise pull.RingMiss("0.40 beats of 2900.0 kHz follow the start, fewer than 3", start_us=1.31)
+
+    monkeypatch.chdir(ROOT)
+    for module in (pair_sweep, pull):
+        monkeypatch.setattr(module, "start", lambda *arguments, **options: None)
+    monkeypatch.setattr(pair, "finish", lambda folder, run: (1.0, 1.0))
+    monkeypatch.setattr(pair_sweep, "results", lambda folder, vdd: sweep)
+    monkeypatch.setattr(pull, "results", no_beat)
+    monkeypatch.setattr(noise, "run", lambda *arguments: (cell, 0.5))
+    assert pair.main([]) == 0
+
+    printed = capsys.readouterr()
+    lines = [line for line in printed.out.splitlines() if not line.startswith("#")]
+    assert lines == ["iq_gain_mismatch_pct = 161.1", "slope_i_hz_per_v = 5.875e+06", "slope_q_hz_per_v = 2.25e+06",
+                     "start_us = 1.31"]
+    assert "fewer than 3" in printed.err
+
+
+def test_mismatch_sample_couples_its_rings_at_the_bound(bench, monkeypatch, capsys):
+    # A sample runs no beat run, and its model takes the pull at the row's bound
+    sweep = {"i": sweep_channel(60e6, 4.7e6), "q": sweep_channel(60e6, 4.7e6 * 1.01),
+             "slope_i": 4.7e6 / 0.8, "slope_q": 4.7e6 * 1.01 / 0.8, "gain_mismatch_pct": 1.0}
+    cell = {"differential": 1e-6, "input": {"floor": 0.0, "flicker": 0.0}}
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(pair_sweep, "start", lambda *arguments, **options: None)
+    monkeypatch.setattr(pull, "start", refuse)
+    monkeypatch.setattr(pair, "finish", lambda folder, run: (1.0, 1.0))
+    monkeypatch.setattr(pair_sweep, "results", lambda folder, vdd: sweep)
+    monkeypatch.setattr(noise, "run", lambda *arguments: (cell, 0.5))
+    assert pair.main([]) == 0
+
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if not line.startswith("#")]
+    assert names == ["iq_gain_mismatch_pct", "slope_i_hz_per_v", "slope_q_hz_per_v", "image_rejection_db",
+                     "iq_dr_i_db", "iq_dr_q_db"]
+    pulls = [float(value) for value in (bench / "iq_large_stimulus.txt").read_text().split()[5:]]
+    assert pulls == pytest.approx([pull.bound_hz(sweep["slope_i"]), pull.bound_hz(sweep["slope_q"])], rel=1e-6)
+    assert pull.dbfs(pulls[0], sweep["slope_i"]) == pytest.approx(pull.BOUND_DBFS)

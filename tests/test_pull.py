@@ -138,10 +138,26 @@ def test_too_few_beats_fail(tmp_path):
         pull.results(tmp_path, VDD, SLOPE, SLOPE)
 
 
-def test_late_phase_fails(tmp_path):
-    write_pair(tmp_path, late=1.2e-6)
-    with pytest.raises(RecordError, match="ph_i3"):
+def test_late_phase_sets_the_start(tmp_path):
+    # The start is a figure for the pair_start row to judge, not a failed record
+    write_pair(tmp_path, late=1.2e-6, wobble_i=800.0, wobble_q=800.0)
+    found = pull.results(tmp_path, VDD, SLOPE, SLOPE)
+    assert 1.2 < found["start_us"] < 1.2 + 3 / FREQUENCY_I * 1e6
+    assert found["pull_hz_i"] == pytest.approx(800.0, rel=0.03)
+
+
+def test_phase_that_never_rises_gives_no_start(tmp_path):
+    write_pair(tmp_path, late=pull.STOP + 1e-6)
+    with pytest.raises(pull.RingMiss, match="ph_i3") as miss:
         pull.results(tmp_path, VDD, SLOPE, SLOPE)
+    assert miss.value.start_us is None
+
+
+def test_too_few_beats_keep_the_start(tmp_path):
+    write_pair(tmp_path, split=120e3)
+    with pytest.raises(pull.RingMiss, match="beats") as miss:
+        pull.results(tmp_path, VDD, SLOPE, SLOPE)
+    assert 0 < miss.value.start_us < 1.0
 
 
 def test_short_record_fails(tmp_path):
