@@ -134,7 +134,8 @@ Router violations                        0                                   0  
 The transistor rows come from the whole ``.ci/run`` of commit 8ef4dae
 (``signoff run signoff/ermo.toml``, extracted core), but the whole
 modulator's counts, span, power and model agreement come from that of
-commit 5aca12a, whose steps windows count 50 clocks a level. The tune
+commit 5aca12a, whose steps windows count 50 clocks a level, and read the
+same in that of 6ef7659. The tune
 mismatch range at slow_cold comes from ``signoff sim signoff/ermo.toml tune --corner slow_cold``
 with 10 samples, run once outside CI. The model rows come from the model
 bench (``signoff sim signoff/ermo.toml model --corner CORNER --samples 0``
@@ -363,20 +364,20 @@ named below it.
      - Bench
    * - Gain mismatch (%)
      - 0.0000
-     - 0.0087
+     - 0.0009
      - 0.0000
      - at most 1
      - pair
    * - Gain mismatch, 2 mismatch samples (%)
-     - 0.0535, 0.1936
+     - 0.0382, 0.2250
      -
      -
      - at most 1
      - pair
    * - Tuning slope I / Q (MHz/V)
-     - 10.6419 / 10.6419
-     - 9.7218 / 9.7227
-     - 12.2646 / 12.2646
+     - 10.6586 / 10.6586
+     - 9.7395 / 9.7394
+     - 12.2802 / 12.2802
      -
      - pair
    * - Pull, input-referred (dBFS)
@@ -404,21 +405,21 @@ named below it.
      - 0.9 to 1.1
      - pair
    * - Image rejection, model (dB)
-     - 106.9
-     - 80.8
-     - 105.8
+     - 106.4
+     - 85.1
+     - 104.0
      - at least 40
      - pair
    * - Image rejection, 2 mismatch samples, model (dB)
-     - 63.6, 62.1
+     - 74.4, 59.1
      -
      -
      - at least 40
      - pair
    * - Dynamic range I / Q at OSR 512, both at -60 dBFS, model (dB)
      - 79.4 / 80.2
-     - 82.6 / 83.5
-     - 77.9 / 78.8
+     - 82.6 / 83.6
+     - 77.8 / 78.7
      - at least 74
      - pair
    * - Count errors in 150 clocks
@@ -464,30 +465,49 @@ named below it.
      - 0
      - flow_iq
 
-Every pair row of the table comes from the CI run of commit 5aca12a
+Every pair row of the table comes from the CI run of commit 6ef7659
 (README, section 1.1), on the pair's schematic. The image rejection and the
 dynamic range come from the pair's model, whose two rings take their
 parameters from the pair sweep of the same run and are coupled by the pull
-that its beat run measured. The pull is read as the largest deviation of a
+that its beat run measured. A mismatch sample runs no beat run, and its
+model couples the rings by the pull at the iq_pull bound (-84 dBFS, 134 Hz
+at tt), more than any corner's measured pull. The pull is read as the
+largest deviation of a
 fit of each ring's turn-by-turn frequency at the beat and its second and
 third harmonics, because the simulator's own jitter at the 0.2 ns step
 (about 36 Hz rms) would dominate a raw maximum. The same pair with ideal
 supplies and no coupling capacitors reads -104.5 dBFS at tt, the bench's
 floor, and the pair itself read -106.5 dBFS before each core had its
 decoupling capacitor and -96.8 dBFS with it. A pull at 22 times the beat,
-which the supply ripple could carry, is not resolved by the bench.
+which the supply ripple could carry, is not resolved by the bench. The
+pair sweep reads each level's frequency from whole periods of every phase,
+so that a restorer's fixed offset under mismatch does not move it.
 
 The gain match over ten mismatch samples at tt and two at each extreme
-(``make pair-mismatch``) has no recorded result yet, because its sampled
-sweeps ran at nice 19 beside the CI run and reached their 60-minute limit
-unfinished. The two samples at tt in CI read gain errors of 0.053 and
-0.194%, which leave image rejections of 63.6 and 62.1 dB in the model.
+comes from ``make pair-mismatch`` (its two ``signoff sim`` commands, run
+side by side), each sample a pair sweep as in CI, on the pair's schematic.
+The image rejection is 20 log10((2 + e) / e) for a gain error e and no
+phase error, without the pull. Two samples give only a rough sigma at the
+extremes.
 
-The whole pair at slow_cold and fast_hot comes from ``make pair-counts``,
-run on the pair before each core's decoupling capacitor was added. At
-fast_hot it found no count error in 150 clocks, means equal to their
-predictions and 583 uW at 1.0 V on both inputs. At slow_cold, with 0.7 V on
-I, the I ring's last phase rose for the third time at 1.316 us, after the
-1 us start limit of the bench, so the run stopped, and the pending list
-holds that miss. The pair's start at 0.8 V, the pair_start row, reads
-0.97 us at slow_cold, 35 ns inside the limit.
+=========== ======= ============ ========== ========== =============== =============== ==============
+Corner      Samples Mean gain    Sigma (%)  Largest    abs(mean) +     Image rejection At the largest
+                    error (%)               (%)        3 sigma (%)     at 3 sigma (dB) (dB)
+=========== ======= ============ ========== ========== =============== =============== ==============
+tt          10      -0.0708      0.2002     -0.4915    0.6715          49.5            52.2
+slow_cold   2       +0.0863      0.1615     +0.2004    0.5706          50.9            60.0
+fast_hot    2       +0.0843      0.2082     +0.2315    0.7089          49.0            58.7
+=========== ======= ============ ========== ========== =============== =============== ==============
+
+At the 3-sigma gain error of the ten samples at tt the image lies 49.5 dB
+under the tone, 9.5 dB inside the image_rejection limit of 40 dB, and the
+largest error of the 14 samples, 0.49%, is half the 1% limit.
+
+The whole pair at slow_cold and fast_hot comes from ``make pair-counts``
+on the pair with its decoupling capacitors. At fast_hot it found no count
+error in 150 clocks, means equal to their predictions, a start at
+0.570 us and 585 uW at 1.0 V on both inputs. At slow_cold, with 0.7 V on
+I, the I ring's last phase rose for the third time at 1.323 us (1.316 us
+before the capacitors), after the 1 us start limit of the bench, so the
+run stopped, and the pending list holds that miss. The pair's start at 0.8 V and 0.82 V, the pair_start row,
+reads 0.959 us at slow_cold, 41 ns inside the limit.

@@ -1484,8 +1484,9 @@ simulations shared the machine from the start, and only the steps and
 pair_counts transients, raised ten nice levels, kept a whole core. The
 crowding also made the work itself larger. A pair sweep took 1,023 to
 1,461 CPU seconds in the CI runs, where the same deck took 802 s beside
-about ten other simulations, and eight copies of a 4 us cut of it took 102
-to 110 CPU s each side by side, 17 copies 122 to 125 s. The machine ran out
+four to seventeen other simulations, and eight copies of a 4 us cut of it
+took 102 to 110 CPU s each side by side, and sixteen copies beside a whole
+sweep 122 to 125 s. The machine ran out
 of time on work that crowding had made (695 CPU minutes in 92 minutes).
 
 The fix sizes the work and the slots together. The pair sweep is shorter
@@ -1493,9 +1494,9 @@ The fix sizes the work and the slots together. The pair sweep is shorter
 configurations take five, three and one slot (main, pair, drawn core, the
 last at nice 5), and the pair bench raises its sweep and beat run five nice
 levels where the system allows it, under the steps and pair_counts
-transients. Counted at the rates measured with about ten simulations side
-by side (a pair sweep 10 to 13 CPU minutes, a beat run 15 to 19), the
-whole run needs about 430 CPU minutes.
+transients. The slots were chosen by counting every run at the rates
+measured with about ten simulations side by side, the pair runs at their
+priority first. Section 8.11 gives the run that followed.
 
 8.9 Pair sweep: shorter windows, whole periods and a 0.2 ns step
 ----------------------------------------------------------------
@@ -1515,12 +1516,13 @@ tune bench fits one line through every restored edge of a window, which
 mismatch biases when the window is not a whole number of periods long,
 because each restorer's delay offsets its own edges. On the first mismatch
 sample at tt the gain error read 0.0535% with 2.4-period windows and
-0.0198% with 1.8-period windows, both with that fit. The pair sweep now
-reads each phase and edge kind's whole periods apart (a common slope, one
-intercept for each phase and kind), which a fixed offset cannot move. The
-same record then reads 0.0303%. On a made-up record with offsets of 0.004
-of a turn the one-line fit was 382 ppm off and the grouped fit exact
-(tests/test_pair_sweep.py).
+0.0198% with 1.8-period windows, both with that fit and a 0.5 ns step. The
+pair sweep now reads each phase and edge kind's whole periods apart (a
+common slope, one intercept for each phase and kind), which a fixed offset
+cannot move. The same 1.8-period record then reads 0.0303%, and the CI run
+of 6ef7659, with the 0.2 ns step below, 0.0382%. On a made-up record with
+offsets of 0.004 of a turn the one-line fit was 382 ppm off and the
+grouped fit exact (tests/test_pair_sweep.py).
 
 At the tune bench's 0.5 ns step the shorter sweep stopped with "timestep
 too small" at vdd_wire at fast_hot (15.5 us in) and on the second mismatch
@@ -1528,7 +1530,11 @@ sample at tt (13.7 us in), where the longer sweep had run through, so the
 abort depends on the path of the run, not on the schedule. The beat run at
 0.2 ns had run through in every run so far, and the sweep now takes the
 same step, which also holds the turn frequency's jitter to about 7 ppm
-against 35.
+against 35. The 0.2 ns step costs half as much again as the 0.5 ns step on
+the sweep, so the shorter sweep takes 881 to 1,010 CPU seconds at a whole
+core in CI, about what the longer one took at 0.5 ns outside CI (802 and
+900 CPU seconds at tt). The nominal gain mismatch at slow_cold read 0.0177%
+on the shorter schedule at 0.5 ns and 0.0009% at 0.2 ns.
 
 8.10 Gain rows before the beat run
 ----------------------------------
@@ -1541,12 +1547,39 @@ the pair_start row judges, not a check inside the bench, and a beat run
 whose rings give no beat (a phase that never rises three times, fewer than
 three beats, edges out of ring order) leaves the pull, mode and model rows
 without a line, so they fail, while the bench exits 0 because no
-simulation failed. A patched copy at tt (``signoff sim
-signoff/ermo_iq.toml pair --corner tt``) read a gain mismatch of 164.6%, a
-start of 1.384 us and a pull of -93.4 dBFS, and the fault is aimed at
-iq_gain_mismatch again.
+simulation failed. The fault is aimed at iq_gain_mismatch again, and in
+the CI run of 6ef7659 its pair run at tt read a gain mismatch of 164.9%
+(Q slope 4.02 against 10.66 MHz/V), a start of 1.384 us, a 2.8 MHz beat
+and a pull of -93.4 dBFS, so signoff counted the catch.
 
 A mismatch sample of the pair bench runs the sweep and the model but no
 beat run: the pull, start and mode rows hold the nominal corners, and the
 sample's model couples its rings by the pull at the iq_pull bound (-84
 dBFS, about 134 Hz at tt), more than any corner's measured pull.
+
+8.11 CI run with the pair inside its bound
+------------------------------------------
+
+The whole .ci/run of commit 6ef7659 on a clean clone with eight cores,
+CI=true and an empty HOME took 82.7 minutes (4,964 s) and 574.7 CPU
+minutes, and all three configurations gave SIGNOFF PASS, with both of the
+pair's planted faults caught. The five pair runs took 18.0 to 21.9 minutes
+of wall time each (32.9 to 34.3 CPU minutes for a nominal corner, 16.5 and
+17.0 for a mismatch sample), against 81 to 90 before, and pair_counts 49.3
+minutes. The main configuration ends the run: its steps runs started 26 to
+30 minutes in, behind the 13 tune and 3 startup runs at five slots, and its
+latch-length fault's model runs ended at 82.7 minutes. The drawn core's
+configuration at nice 5 took 22 to 28 minutes of wall time for its first
+two tune runs beside the pair runs, and 5 minutes each once they ended.
+
+After that run, with no other simulation on the machine, the two
+``signoff sim`` commands of ``make pair-mismatch`` ran side by side (six
+and three slots) and every one of the 14 sampled sweeps at the 0.2 ns step
+ran through: ten samples at tt gave a gain error of -0.071% mean and 0.200%
+sigma, 0.49% at the largest, and 49.5 dB of image rejection at 3 sigma
+(README, section 5). ``make pair-counts`` on the pair with its decoupling
+capacitors found no count error at fast_hot (585 uW), and at slow_cold
+stopped again at the start limit, the I ring's last phase rising for the
+third time at 1.323 us with 0.7 V on I, against 1.316 us before the
+capacitors. The capacitors moved that start by 7 ns, and the miss stays
+listed.

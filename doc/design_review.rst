@@ -477,7 +477,8 @@ gives each run.
        expects, and a nominal pair started in phase locks and loses
        nothing.
      - iq_pull, iq_dynamic_range_i and iq_dynamic_range_q at every corner,
-       image_rejection at every corner and on two mismatch samples, and
+       image_rejection at every corner and on two mismatch samples (whose
+       model couples the rings by the pull at the iq_pull bound), and
        tests/test_pair.py (the coupling term: every clock's step is f + K
        sin of the phase lead, and rings 100 kHz apart wobble by their own
        K within 2%).
@@ -492,30 +493,39 @@ gives each run.
        floor, the same pair with ideal supplies and no coupling
        capacitors, reads -104.5 dBFS at tt, and the coupled pair read
        -106.5 dBFS before its decoupling capacitors and -96.8 dBFS with
-       them in CI. A pull at 22 times the beat lies under the 0.2 ns step's
-       jitter and is not resolved, which the pending list records.
+       them in CI. The start is a figure of its own row, so a late start
+       leaves the sweep's and the pull's figures standing. A pull at 22
+       times the beat lies under the 0.2 ns step's jitter and is not
+       resolved, which the pending list records.
      - iq_pull and pair_start, tests/test_pull.py (a known wobble reads
        back within 3%, a seeded edge jitter is rejected, the larger ring is
-       picked in both orders, a record with fewer than three beats fails),
+       picked in both orders, a record with fewer than three beats gives no
+       pull but keeps its start, a late phase sets the start),
+       tests/test_pair.py (rings without a beat leave the sweep's rows),
        and the pending row iq_pull_supply_harmonic.
    * - 33
      - Counted at measured rates, the pair's runs would take CI to 113 to
        128 minutes, past its limit.
      - CI over its limit
-     - Every pair run was timed before it was added. One pair run holds the
-       sweep, the beat run, the noise run and the model (about 36 CPU
-       minutes), so one sweep serves the gain, the pull's slopes and the
-       model. Two mismatch samples run at tt, and ``make pair-mismatch``
-       records ten at tt and two at each extreme. The Q feed fault is aimed
-       at the tt row of iq_gain_mismatch alone, and pair_power comes from
-       the pair_counts run. The steps bench counts 50 clocks a level
-       instead of 100, which saves about 25 CPU minutes a corner, because
-       its model starts from the record's ring phase. The pair's
-       configuration takes a slot for every two cores at nice 0.
+     - Every pair run was timed before it was added, and the slots and
+       priorities of the three configurations were chosen together from
+       the rates measured with about ten simulations side by side, after
+       two runs that gave 26 slots on eight cores ran out of time (design
+       notes, sections 8.7 and 8.8). One pair run holds the sweep, the beat
+       run, the noise run and the model, so one sweep serves the gain, the
+       pull's slopes and the model. The sweep's windows are 1.8 periods of
+       the tune bench's slowest ring. Two mismatch samples run at tt with
+       no beat run, and ``make pair-mismatch`` records ten at tt and two at
+       each extreme. The Q feed fault is aimed at the tt row of
+       iq_gain_mismatch alone, and pair_power comes from the pair_counts
+       run. The steps bench counts 50 clocks a level instead of 100. CI
+       gives five slots to the main configuration, three to the pair's
+       and one at nice 5 to the drawn core's, and as root the steps and
+       pair_counts transients run ten nice levels up and the pair's sweep
+       and beat run five.
      - The README, section 1.1, with every run's CPU and wall minutes of
-       the CI run of 5aca12a, which took 105.9 minutes and failed on the Q feed fault, so the
-       90-minute bound is still missed and the pending row ci_time holds
-       it.
+       the CI run of 6ef7659: 82.7 minutes and 574.7 CPU minutes, SIGNOFF
+       PASS from all three configurations.
    * - 35
      - A 50-clock mean is uncertain by one edge, 0.63% of the slow_cold
        span, and a 10 us start window costs about 116 CPU minutes a corner.

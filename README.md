@@ -113,142 +113,132 @@ readout and adder.
 ### 1.1 CI time
 
 The specification aims CI at 30 minutes, and the I/Q pair's plan bounds it
-at 90 minutes on eight cores. The whole `.ci/run` of commit 5aca12a took
-105.9 minutes (6,355 s) on a clean clone with eight cores and ended with
-exit status 1, and its processes used 697.9 CPU minutes (user and
-system time that `.ci/run` prints). signoff/ermo.toml and
-signoff/ermo_vco.toml gave SIGNOFF PASS, and signoff/ermo_iq.toml met all
-21 rows but gave SIGNOFF FAIL, because its planted Q feed fault slowed the
-Q ring past the pair bench's start check, so the bench stopped before it
-printed the gain row. That fault is now a listed miss in signoff/pending
-(fault_q_feed_width), and no whole run has followed that change. The run
-misses both time targets. The 30-minute aim is
-missed because the three steps runs of the whole modulator on transistors
-take 30 to 34 CPU minutes each and pair_counts 65.5, each one ngspice
-process that no core count shortens. The kit cells stop ngspice with
-"timestep too small" at any step longer than 0.1 ns (design review, finding
-13). The 90-minute bound is missed by the pair's configuration: its five
-pair runs of two ngspice processes each shared the machine with the main
-configuration's runs until its last row ended at 87.1 minutes, and
-its planted Q feed fault reruns one pair run only after that, so
-signoff/ermo_iq.toml ended at 105.9 minutes, while signoff/ermo.toml ended
-at 85.9 and signoff/ermo_vco.toml at 81.3. signoff/pending lists
-the miss as ci_time.
+at 90 minutes on eight cores. The whole `.ci/run` of commit 6ef7659 took
+82.7 minutes (4,964 s) on a clean clone with eight cores, CI=true and an
+empty HOME, and its processes used 574.7 CPU minutes (user and system time
+that `.ci/run` prints). signoff/ermo.toml, signoff/ermo_vco.toml and
+signoff/ermo_iq.toml each gave SIGNOFF PASS, every row met and every
+planted fault caught, the pair's Q feed fault among them. The run meets
+the 90-minute bound and misses the 30-minute aim, because the three steps
+runs of the whole modulator on transistors take 31.0 to 35.6 CPU minutes
+each and pair_counts 48.7, each one ngspice process that no core count
+shortens. The kit cells stop ngspice with "timestep too small" at any step
+longer than 0.1 ns (design review, finding 13).
 
-CI runs the three sign-off configurations side by side at nice 0.
-signoff/ermo.toml takes two slots a core where the steps transient can be
-raised (as root), signoff/ermo_vco.toml half a slot a core and
-signoff/ermo_iq.toml six slots, whose first row is pair_counts, raised as
-steps is. A configuration plants its faults after its last row. The table
-below gives the course of the run.
+CI runs the three configurations side by side with slots chosen together,
+so that about ten simulations share the eight cores: five for
+signoff/ermo.toml, three for signoff/ermo_iq.toml and one for
+signoff/ermo_vco.toml at nice 5. As root, the steps and pair_counts
+transients raise themselves ten nice levels and the pair bench's sweep and
+beat run five, so the long runs keep a whole core and the short runs fill
+the rest. A configuration plants its faults after its last row. The table
+below gives the course of the run, read from the run table that follows it.
 
 | Step | Minutes into CI |
 |---|---|
-| Tools, unit tests and layout done | 1.3 |
-| signoff/ermo_vco.toml spec ends | 45.3 |
-| signoff/ermo.toml spec ends (last model runs) | 73.4 |
-| signoff/ermo_vco.toml faults end, SIGNOFF PASS | 81.3 |
-| signoff/ermo.toml faults end, SIGNOFF PASS | 85.9 |
-| signoff/ermo_iq.toml spec ends (pair runs, 81 to 86 minutes each) | 87.1 |
-| signoff/ermo_iq.toml faults end, SIGNOFF FAIL | 105.9 |
+| Tools, unit tests and layout done | 1.1 |
+| signoff/ermo_vco.toml spec ends | 55.7 |
+| signoff/ermo_iq.toml spec ends (21 rows) | 57.1 |
+| signoff/ermo_vco.toml faults end, SIGNOFF PASS | 70.6 |
+| signoff/ermo.toml spec ends (last readout run) | 72.4 |
+| signoff/ermo_iq.toml faults end (Q feed fault's pair run), SIGNOFF PASS | 75.2 |
+| signoff/ermo.toml faults end (latch-length model runs), SIGNOFF PASS | 82.7 |
 
 The table below gives every run of that `.ci/run`, as `.ci/run` prints it.
 `python3 -m ermo.runtimes` samples the processes of each run folder under
 build/signoff every 2 s, so a figure can be short by up to one sample. The
 CPU minutes of a steps run hold its transient and the tune sweep and
-model runs beside it, and those of a model run its sweep, noise run and
-Verilator builds and runs. Runs that shared the machine with the 16 slots
-of the main configuration took three to eleven times longer in wall time
-than in CPU time.
+model runs beside it, those of a model run its sweep, noise run and
+Verilator builds and runs, and those of a pair run its sweep, beat run,
+noise run and model. A run with two processes side by side can show more
+CPU than wall minutes.
 
 | Run | CPU minutes | Wall minutes | Started, minutes in |
 |---|---|---|---|
-| ermo_iq/spec/pair/slow_cold | 37.7 | 81.0 | 1.3 |
-| ermo_iq/spec/pair/tt | 39.9 | 82.0 | 1.3 |
-| ermo_iq/spec/pair/tt_sample_2 | 47.4 | 85.8 | 1.3 |
-| ermo_iq/spec/pair/tt_sample_1 | 44.5 | 83.8 | 1.3 |
-| ermo_iq/spec/pair/fast_hot | 45.5 | 83.9 | 1.3 |
-| ermo_iq/spec/pair_counts/tt | 65.6 | 77.0 | 1.3 |
-| ermo/cells/ermo_vco | 0.3 | 0.8 | 1.3 |
-| ermo_vco/cells/ermo_vco | 0.3 | 0.7 | 1.3 |
-| ermo_vco/drc | 0.6 | 0.6 | 1.3 |
-| ermo_vco/spec/tune/slow_cold | 5.3 | 33.1 | 2.1 |
-| ermo_vco/spec/tune/tt | 5.7 | 36.2 | 2.1 |
-| ermo_vco/spec/tune/fast_hot | 6.7 | 43.2 | 2.1 |
-| ermo/spec/tune/tt | 5.7 | 36.0 | 2.1 |
-| ermo/spec/tune/tt_sample_5 | 5.8 | 36.4 | 2.1 |
-| ermo/spec/tune/tt_sample_4 | 5.8 | 36.5 | 2.1 |
-| ermo/spec/startup/fast_hot | 2.3 | 10.2 | 2.1 |
-| ermo/spec/startup/tt | 2.1 | 9.3 | 2.1 |
-| ermo/spec/tune/tt_sample_1 | 5.8 | 37.1 | 2.1 |
-| ermo/spec/tune/tt_sample_3 | 5.7 | 35.7 | 2.1 |
-| ermo/spec/tune/tt_sample_6 | 5.7 | 36.6 | 2.1 |
-| ermo/spec/tune/tt_sample_7 | 5.8 | 36.3 | 2.1 |
-| ermo/spec/tune/tt_sample_8 | 5.7 | 36.3 | 2.1 |
-| ermo/spec/tune/tt_sample_9 | 5.7 | 36.4 | 2.1 |
-| ermo/spec/tune/slow_cold | 5.3 | 34.4 | 2.1 |
-| ermo/spec/tune/tt_sample_2 | 5.8 | 37.2 | 2.1 |
-| ermo/spec/tune/fast_hot | 6.6 | 42.5 | 2.1 |
-| ermo/spec/tune/tt_sample_10 | 5.8 | 37.8 | 2.1 |
-| ermo/spec/startup/slow_cold | 2.0 | 8.9 | 2.1 |
-| ermo/spec/steps/tt | 38.9 | 39.2 | 11.1 |
-| ermo/spec/steps/slow_cold | 35.2 | 36.8 | 11.4 |
-| ermo/spec/steps/fast_hot | 41.2 | 42.4 | 12.4 |
-| ermo/spec/model/tt | 6.6 | 28.8 | 36.6 |
-| ermo/spec/model/slow_cold | 6.1 | 26.5 | 37.9 |
-| ermo/spec/model/fast_hot | 7.4 | 30.3 | 38.2 |
-| ermo/spec/cic/tt | 0.1 | 0.5 | 38.5 |
-| ermo/spec/reset/tt | 0.0 | 0.0 | 38.5 |
-| ermo/spec/logic/tt | 0.0 | 0.2 | 38.6 |
-| ermo/spec/flow/tt | 5.4 | 17.3 | 38.6 |
-| ermo/spec/startup_samples/tt_sample_1 | 2.1 | 11.4 | 38.6 |
-| ermo/spec/startup_samples/tt_sample_2 | 2.0 | 11.2 | 38.7 |
-| ermo/spec/startup_samples/tt_sample_3 | 2.1 | 11.2 | 38.8 |
-| ermo/spec/startup_samples/tt_sample_4 | 2.1 | 11.0 | 38.8 |
-| ermo/spec/startup_samples/tt_sample_5 | 2.0 | 10.9 | 39.0 |
-| ermo/spec/startup_samples/tt_sample_6 | 2.1 | 11.0 | 39.2 |
-| ermo/spec/startup_samples/tt_sample_7 | 2.1 | 10.9 | 39.4 |
-| ermo/spec/startup_samples/tt_sample_8 | 2.1 | 10.8 | 40.0 |
-| ermo/spec/startup_samples/tt_sample_9 | 2.2 | 9.4 | 44.7 |
-| ermo_vco/faults/inverted_restorer/run/cells/ermo_vco | 0.4 | 1.8 | 45.8 |
-| ermo_vco/faults/segment_strap/run/cells/ermo_vco | 0.4 | 1.7 | 45.9 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/tt | 5.9 | 20.5 | 47.6 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/slow_cold | 5.5 | 19.7 | 47.6 |
-| ermo/spec/startup_samples/tt_sample_10 | 2.2 | 8.3 | 48.3 |
-| ermo/spec/model/tt_sample_1 | 6.6 | 21.6 | 49.8 |
-| ermo/spec/model/tt_sample_2 | 7.0 | 22.7 | 49.9 |
-| ermo/spec/model/slow_cold_sample_1 | 6.4 | 20.9 | 49.9 |
-| ermo/spec/model/slow_cold_sample_2 | 6.1 | 20.4 | 50.0 |
-| ermo/spec/model/fast_hot_sample_1 | 7.4 | 23.3 | 50.0 |
-| ermo/spec/model/fast_hot_sample_2 | 7.4 | 23.1 | 50.3 |
-| ermo/spec/modes/tt | 3.3 | 11.9 | 50.3 |
-| ermo/spec/modes/slow_cold | 3.2 | 11.7 | 50.4 |
-| ermo/spec/modes/fast_hot | 3.7 | 13.6 | 50.8 |
-| ermo/spec/readout/tt | 3.9 | 13.2 | 54.2 |
-| ermo/spec/readout/slow_cold | 4.0 | 13.1 | 54.8 |
-| ermo/spec/readout/fast_hot | 4.0 | 13.0 | 55.9 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/fast_hot | 7.0 | 13.9 | 67.4 |
-| ermo/faults/comb_delay/run/spec/cic/tt | 0.1 | 0.2 | 73.5 |
-| ermo/faults/latch_length/run/cells/ermo_vco | 0.3 | 0.6 | 73.7 |
-| ermo/faults/latch_length/run/spec/model/fast_hot | 7.1 | 11.5 | 74.4 |
-| ermo/faults/latch_length/run/spec/model/tt | 6.4 | 10.8 | 74.4 |
-| ermo/faults/latch_length/run/spec/model/slow_cold | 5.9 | 10.4 | 74.4 |
-| ermo_iq/spec/cic_iq/tt | 0.1 | 0.2 | 78.4 |
-| ermo_iq/spec/reset_iq/tt | 0.0 | 0.0 | 78.6 |
-| ermo_iq/spec/flow_iq/tt | 7.5 | 7.3 | 78.6 |
-| ermo_iq/faults/comb_cross/run/spec/cic_iq/tt | 0.1 | 0.1 | 87.1 |
-| ermo_iq/faults/q_feed_width/run/spec/pair/tt | 36.3 | 18.8 | 87.1 |
-| all 75 runs | 688.9 | | |
+| ermo_iq/spec/pair/slow_cold | 32.9 | 18.0 | 1.1 |
+| ermo_iq/spec/pair/tt | 32.9 | 19.1 | 1.1 |
+| ermo_iq/spec/pair_counts/tt | 64.9 | 49.3 | 1.1 |
+| ermo_vco/cells/ermo_vco | 0.2 | 0.2 | 1.1 |
+| ermo/cells/ermo_vco | 0.2 | 0.2 | 1.1 |
+| ermo_vco/drc | 0.6 | 3.7 | 1.3 |
+| ermo/spec/tune/fast_hot | 6.7 | 14.2 | 1.3 |
+| ermo/spec/tune/slow_cold | 5.4 | 11.2 | 1.3 |
+| ermo/spec/tune/tt | 5.9 | 12.3 | 1.3 |
+| ermo/spec/tune/tt_sample_1 | 5.9 | 12.4 | 1.3 |
+| ermo/spec/tune/tt_sample_2 | 6.1 | 13.1 | 1.3 |
+| ermo_vco/spec/tune/slow_cold | 5.1 | 22.2 | 5.0 |
+| ermo/spec/tune/tt_sample_3 | 5.0 | 8.4 | 12.5 |
+| ermo/spec/tune/tt_sample_4 | 5.1 | 8.4 | 13.6 |
+| ermo/spec/tune/tt_sample_5 | 5.0 | 8.3 | 13.7 |
+| ermo/spec/tune/tt_sample_6 | 5.0 | 8.1 | 14.5 |
+| ermo/spec/tune/tt_sample_7 | 5.0 | 8.0 | 15.6 |
+| ermo_iq/spec/pair/fast_hot | 34.3 | 21.9 | 19.1 |
+| ermo_iq/spec/pair/tt_sample_1 | 16.5 | 19.2 | 20.2 |
+| ermo/spec/tune/tt_sample_8 | 5.0 | 9.1 | 20.9 |
+| ermo/spec/tune/tt_sample_9 | 5.0 | 10.1 | 22.0 |
+| ermo/spec/tune/tt_sample_10 | 5.3 | 11.7 | 22.0 |
+| ermo/spec/startup/tt | 1.8 | 2.8 | 22.6 |
+| ermo/spec/startup/slow_cold | 1.5 | 2.5 | 23.6 |
+| ermo/spec/startup/fast_hot | 1.9 | 3.8 | 25.4 |
+| ermo/spec/steps/tt | 39.4 | 34.1 | 26.1 |
+| ermo_vco/spec/tune/tt | 5.4 | 28.5 | 27.3 |
+| ermo/spec/steps/slow_cold | 36.5 | 31.3 | 29.3 |
+| ermo/spec/steps/fast_hot | 42.3 | 35.9 | 30.0 |
+| ermo/spec/model/tt | 6.1 | 13.8 | 32.2 |
+| ermo/spec/model/slow_cold | 5.7 | 12.4 | 33.7 |
+| ermo_iq/spec/pair/tt_sample_2 | 17.0 | 17.7 | 39.4 |
+| ermo_iq/spec/cic_iq/tt | 0.1 | 0.2 | 41.0 |
+| ermo_iq/spec/reset_iq/tt | 0.0 | 0.0 | 41.3 |
+| ermo_iq/spec/flow_iq/tt | 7.3 | 8.6 | 41.3 |
+| ermo/spec/model/fast_hot | 5.9 | 7.6 | 46.0 |
+| ermo/spec/cic/tt | 0.1 | 0.1 | 46.1 |
+| ermo/spec/logic/tt | 0.0 | 0.0 | 46.3 |
+| ermo/spec/flow/tt | 4.4 | 4.7 | 46.4 |
+| ermo_vco/spec/tune/fast_hot | 5.2 | 5.2 | 50.5 |
+| ermo/spec/startup_samples/tt_sample_1 | 1.5 | 1.6 | 51.1 |
+| ermo/spec/startup_samples/tt_sample_2 | 1.6 | 1.6 | 52.7 |
+| ermo/spec/startup_samples/tt_sample_3 | 1.6 | 1.5 | 53.7 |
+| ermo/spec/startup_samples/tt_sample_4 | 1.5 | 1.5 | 54.3 |
+| ermo/spec/startup_samples/tt_sample_5 | 1.6 | 1.6 | 55.3 |
+| ermo/spec/startup_samples/tt_sample_6 | 1.6 | 1.6 | 55.8 |
+| ermo_vco/faults/segment_strap/run/cells/ermo_vco | 0.2 | 0.2 | 55.9 |
+| ermo_vco/faults/inverted_restorer/run/cells/ermo_vco | 0.2 | 0.2 | 56.2 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/slow_cold | 4.4 | 4.6 | 56.4 |
+| ermo/spec/startup_samples/tt_sample_7 | 1.6 | 1.7 | 56.9 |
+| ermo_iq/faults/q_feed_width/run/spec/pair/tt | 34.2 | 18.1 | 57.1 |
+| ermo_iq/faults/comb_cross/run/spec/cic_iq/tt | 0.1 | 0.1 | 57.1 |
+| ermo/spec/startup_samples/tt_sample_8 | 1.7 | 1.7 | 57.5 |
+| ermo/spec/startup_samples/tt_sample_9 | 1.6 | 1.7 | 58.6 |
+| ermo/spec/startup_samples/tt_sample_10 | 1.6 | 1.6 | 59.2 |
+| ermo/spec/model/tt_sample_1 | 5.2 | 5.5 | 60.2 |
+| ermo/spec/model/tt_sample_2 | 5.2 | 5.4 | 60.3 |
+| ermo/spec/model/slow_cold_sample_1 | 4.8 | 5.0 | 60.6 |
+| ermo/spec/model/slow_cold_sample_2 | 4.6 | 4.9 | 60.9 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/tt | 4.6 | 4.7 | 61.0 |
+| ermo/spec/model/fast_hot_sample_1 | 5.0 | 5.3 | 65.7 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/fast_hot | 4.8 | 4.9 | 65.7 |
+| ermo/spec/model/fast_hot_sample_2 | 5.2 | 5.4 | 65.7 |
+| ermo/spec/modes/tt | 2.4 | 2.4 | 65.8 |
+| ermo/spec/modes/slow_cold | 2.3 | 2.3 | 65.9 |
+| ermo/spec/modes/fast_hot | 2.8 | 2.9 | 66.0 |
+| ermo/spec/readout/tt | 3.4 | 3.5 | 68.2 |
+| ermo/spec/readout/slow_cold | 3.4 | 3.4 | 68.2 |
+| ermo/spec/readout/fast_hot | 3.5 | 3.5 | 68.9 |
+| ermo/faults/comb_delay/run/spec/cic/tt | 0.1 | 0.1 | 72.4 |
+| ermo/faults/latch_length/run/cells/ermo_vco | 0.2 | 0.2 | 72.5 |
+| ermo/faults/latch_length/run/spec/model/tt | 4.7 | 4.9 | 72.7 |
+| ermo/faults/latch_length/run/spec/model/slow_cold | 4.2 | 4.4 | 72.7 |
+| ermo/faults/latch_length/run/spec/model/fast_hot | 5.4 | 5.6 | 77.1 |
+| all 74 runs | 565.5 | | |
 
-The run of commit 02465c0, with the model in Icarus, white noise only and
-the drawn core's configuration repeating the nominal model runs for the
-feed fault, took 76.6 minutes and 539.7 CPU minutes. This run saves about
-95 CPU minutes, mostly in the model runs (6 to 7.4 CPU minutes each against
-11 to 13), and ends at the same time, because the latch-length fault's
-model runs follow the last steps run. The run of commit 4cd0649, with the
-same sign-off and every figure equal, took 83.1 minutes and 472.9 CPU
-minutes, its steps runs 4 to 7 minutes longer in wall time (design notes,
-section 7.14).
+The CI run of commit 5aca12a, with 26 slots on the eight cores, the
+pair sweep on the tune bench's schedule and a beat run on every mismatch
+sample, took 105.9 minutes and 697.9 CPU minutes, and failed on the planted
+Q feed fault (design notes, section 8.7). The run of commit b9a06ca, the
+same but for the bench's error handling, failed after 92.3 minutes, when
+three pair runs reached their 90-minute limit (design notes, section 8.8).
+The run of commit d609b42, before the pair, took 76.4 minutes and 444.8
+CPU minutes.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -400,25 +390,31 @@ vin_q --> ermo_vco (Q) --ph_q[10:0]--> ermo_readout --> ermo_adder --y_q[3:0]--+
 The pair's rows are the project's own, lock nothing and sit in
 `signoff/ermo_iq.toml`. Every pair bench feeds vdd and vss through 1 ohm and
 1 nH each and each input through its own 100 ohm source. The pair bench
-(`python3 -m ermo.pair`) sweeps both cores together over the 17 tune levels,
-runs the beat run beside the sweep and the delay cell's .noise, then runs
-the pair's model (two ermo_ring_model coupled by the measured pull, into
-ermo_cic_iq) on a complex tone at +11 kHz and -6 dBFS and at -60 dBFS. The
-pair_counts bench runs ermo_iq on the steps bench's settings with 0.7 V on I
-and 0.9 V on Q, then 1.0 V on both. The table below gives every pair row.
+(`python3 -m ermo.pair`) sweeps both cores together over the 17 tune levels
+(windows of 1.8 periods of the tune bench's slowest ring, a 0.2 ns step, each
+level's frequency read from whole periods of every phase), runs the beat run
+beside the sweep and the delay cell's .noise, then runs the pair's model (two
+ermo_ring_model coupled by the measured pull, into ermo_cic_iq) on a complex
+tone at +11 kHz and -6 dBFS and at -60 dBFS. It prints the sweep's rows
+before it reads the beat run. A mismatch sample runs the sweep and the
+model but no beat run, and its model couples the rings by the pull at the
+iq_pull bound (-84 dBFS), more than any corner's measured pull, because the
+pull, start and mode rows hold the nominal corners. The pair_counts bench
+runs ermo_iq on the steps bench's settings with 0.7 V on I and 0.9 V on Q,
+then 1.0 V on both. The table below gives every pair row.
 
 | Row | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Gain mismatch (%) | 0.0000 | 0.0087 | 0.0000 | at most 1 | pair |
-| Gain mismatch, 2 mismatch samples (%) | 0.0535, 0.1936 | | | at most 1 | pair |
-| Tuning slope I / Q (MHz/V) | 10.6419 / 10.6419 | 9.7218 / 9.7227 | 12.2646 / 12.2646 | | pair |
+| Gain mismatch (%) | 0.0000 | 0.0009 | 0.0000 | at most 1 | pair |
+| Gain mismatch, 2 mismatch samples (%) | 0.0382, 0.2250 | | | at most 1 | pair |
+| Tuning slope I / Q (MHz/V) | 10.6586 / 10.6586 | 9.7395 / 9.7394 | 12.2802 / 12.2802 | | pair |
 | Pull, input-referred (dBFS) | -96.8 | -103.1 | -106.8 | at most -84 | pair |
 | Pull I / Q (Hz) | 17.4 / 30.8 | 13.6 / 11.3 | 4.0 / 11.2 | | pair |
 | Pair start (us) | 0.617 | 0.959 | 0.394 | at most 1.0 | pair |
 | Mode ratio I / Q | 0.9972 / 0.9973 | 0.9972 / 0.9973 | 0.9975 / 0.9976 | 0.9 to 1.1 | pair |
-| Image rejection, model (dB) | 106.9 | 80.8 | 105.8 | at least 40 | pair |
-| Image rejection, 2 mismatch samples, model (dB) | 63.6, 62.1 | | | at least 40 | pair |
-| Dynamic range I / Q at OSR 512, both at -60 dBFS, model (dB) | 79.4 / 80.2 | 82.6 / 83.5 | 77.9 / 78.8 | at least 74 | pair |
+| Image rejection, model (dB) | 106.4 | 85.1 | 104.0 | at least 40 | pair |
+| Image rejection, 2 mismatch samples, model (dB) | 74.4, 59.1 | | | at least 40 | pair |
+| Dynamic range I / Q at OSR 512, both at -60 dBFS, model (dB) | 79.4 / 80.2 | 82.6 / 83.6 | 77.8 / 78.7 | at least 74 | pair |
 | Count errors in 150 clocks | 0 | | | 0 | pair_counts |
 | Mean against the ring-phase prediction (% of span) | 0.00 | | | at most 1.0 | pair_counts |
 | Power, both channels at 1.0 V (uW) | 440 | | | at most 720 | pair_counts |
@@ -427,23 +423,43 @@ and 0.9 V on Q, then 1.0 V on both. The table below gives every pair row.
 | Setup / hold slack, slow and fast (ns) | 28.77 / 0.165 | | | at least 0 | flow_iq |
 | Router violations | 0 | | | 0 | flow_iq |
 
-Every figure of the table comes from the CI run of commit 5aca12a
+Every figure of the table comes from the CI run of commit 6ef7659
 (section 1.1) on the pair's schematic, and the image rejection and dynamic
-range rows come from the pair's model. Before each core had its
-decoupling capacitor, the pull read -106.5 dBFS at tt over 21 us, at the
-bench's own floor (-104.5 dBFS for the same pair with ideal supplies and no
-coupling capacitors). With the capacitors and the 18 us run it reads
--96.8 dBFS, 12.8 dB inside the limit (design notes, section 8.2).
-`make pair-mismatch` has no recorded result yet. Its 14 sampled sweeps ran
-at nice 19 beside the CI run and reached their 60-minute limit unfinished,
-and signoff/pending lists the record as missing. The two samples at tt in
-CI read gain errors of 0.053 and 0.194% and image rejections of 63.6 and
-62.1 dB.
+range rows come from the pair's model. The mismatch samples' image
+rejection comes from a model whose rings are coupled by the pull at the
+iq_pull bound (134 Hz at tt), not by a measured pull. Before each core had
+its decoupling capacitor, the pull read -106.5 dBFS at tt over 21 us, at
+the bench's own floor (-104.5 dBFS for the same pair with ideal supplies
+and no coupling capacitors). With the capacitors and the 18 us run it reads
+-96.8 dBFS, 12.8 dB inside the limit (design notes, section 8.2). The
+pair sweep reads each level's frequency from whole periods, so a
+restorer's fixed offset, which mismatch gives, does not lean on it; the
+first mismatch sample read 0.0535% with the one-line fit on the tune
+bench's schedule and 0.0382% in CI with the whole-period fit and the
+0.2 ns step (design notes, section 8.9).
+`make pair-mismatch` (its two `signoff sim` commands, run side by side
+with six and three slots) gave the record below on the pair's schematic,
+ten samples at tt and two at each extreme, each a pair sweep as in CI. The
+image rejection is 20 log10((2 + e) / e) for a gain error e and no phase
+error, without the pull.
+Two samples give only a rough sigma at the extremes.
 
-`make pair-counts`, run on the pair before each core's decoupling
-capacitor, found no count error in 150 clocks at fast_hot, means equal to
-their predictions and 583 uW at 1.0 V on both inputs. At slow_cold it
-stops, because with 0.7 V on I the last phase starts at 1.316 us, after the
-1 us start limit, and signoff/pending lists that miss. The pair is not
+| Corner | Samples | Mean gain error (%) | Sigma (%) | Largest (%) | abs(mean) + 3 sigma (%) | Image rejection at 3 sigma (dB) | At the largest (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 10 | -0.0708 | 0.2002 | -0.4915 | 0.6715 | 49.5 | 52.2 |
+| slow_cold | 2 | +0.0863 | 0.1615 | +0.2004 | 0.5706 | 50.9 | 60.0 |
+| fast_hot | 2 | +0.0843 | 0.2082 | +0.2315 | 0.7089 | 49.0 | 58.7 |
+
+Samples 1 and 2 at tt read 0.0382 and 0.2250% here as in CI (the table's
+signed errors, -0.0386 and +0.2253%, come from the slopes as printed, to
+six digits), and the largest gain error of the 14 samples, 0.49%, is half
+the 1% limit.
+
+`make pair-counts` on the pair with its decoupling capacitors found no
+count error in 150 clocks at fast_hot, means equal to their predictions,
+a start at 0.570 us and 585 uW at 1.0 V on both inputs (583 uW before the
+capacitors). At slow_cold it stops, because with 0.7 V on I the last phase
+rises for the third time at 1.323 us (1.316 us before the capacitors),
+after the 1 us start limit, and signoff/pending lists that miss. The pair is not
 drawn yet, and its drawing, extraction and LVS fault stand in
 signoff/pending too.
