@@ -1484,9 +1484,10 @@ simulations shared the machine from the start, and only the steps and
 pair_counts transients, raised ten nice levels, kept a whole core. The
 crowding also made the work itself larger. A pair sweep took 1,023 to
 1,461 CPU seconds in the CI runs, where the same deck took 802 s beside
-four to seventeen other simulations, and eight copies of a 4 us cut of it
-took 102 to 110 CPU s each side by side, and sixteen copies beside a whole
-sweep 122 to 125 s. The machine ran out
+four to seventeen other simulations (``signoff sim signoff/ermo_iq.toml
+pair_sweep --corner tt``, schematic), and eight copies of a 4 us cut of the
+tt deck, run by ngspice alone, took 102 to 110 CPU s each side by side, and
+sixteen copies beside a whole sweep 122 to 125 s. The machine ran out
 of time on work that crowding had made (695 CPU minutes in 92 minutes).
 
 The fix sizes the work and the slots together. The pair sweep is shorter
@@ -1506,7 +1507,9 @@ of a ring 20% slower than slow_cold, 0.3 us of settling, 23.9 us). It now
 takes windows of 1.8 such periods and 0.15 us of settling, 16.9 us in all.
 Moving each window 0.1 us earlier into its settling time changed the
 frequencies read at slow_cold and on a mismatch sample at tt by -53 to +54
-ppm with no sign in common, so no settling tail is left at 0.15 us. The
+ppm with no sign in common (the records of ``signoff sim
+signoff/ermo_iq.toml pair`` at the 0.5 ns step, schematic, read again), so
+no settling tail is left at 0.15 us. The
 window still holds a period of a ring at 0.55 of that slowest ring, which
 the planted Q feed fault comes close to (its Q ring reads 1.29, 2.11 and
 2.89 MHz at 0.6, 0.8 and 1.0 V, 0.72 of the slowest ring at 1.0 V).
