@@ -141,10 +141,16 @@ with 10 samples, run once outside CI. The model rows come from the model
 bench (``signoff sim signoff/ermo.toml model --corner CORNER --samples 0``
 at commit a8c71a0) and equal those of the whole ``.ci/run`` recorded in the
 README, which also gives the mismatch samples and the model's agreement
-with the transistors. The decimator rows come from ``signoff sim
-signoff/ermo.toml cic``, ``reset``, ``logic`` and ``flow``. The stretch rows
-(peak SNDR of 56 dB at OSR 512 and dynamic range of 70 dB at OSR 256) are
-met at every corner.
+with the transistors. The tune bench, whose deck the model bench sweeps
+too, integrates with gear at a 0.5 ns maximum step. Trapezoidal
+integration of the same deck reads a more bowed curve at fast_hot and a
+straighter one at tt (design notes, section 5.4), so the tuning
+nonlinearity at tt and fast_hot, with the tt mismatch range, is
+approximate, and the fast_hot peak SNDR and its amplitude, which the model
+takes from that curve, are optimistic. The decimator rows come from
+``signoff sim signoff/ermo.toml cic``, ``reset``, ``logic`` and ``flow``.
+The stretch rows (peak SNDR of 56 dB at OSR 512 and dynamic range of
+70 dB at OSR 256) are met at every corner.
 
 Peak SNDR is the best point of a grid from -30 to -3 dBFS in 3 dB steps and
 -0.5 dBFS (full scale is a 0.2 V peak sine about 0.8 V) on a prime bin near
@@ -232,6 +238,9 @@ right, from ``signoff sim signoff/ermo.toml tune --corner CORNER --samples 0``
 with and without --schematic (``make curves``).
 
 .. image:: tuning.png
+
+The extracted residuals at tt and fast_hot show the bench's gear
+integration (section 4) as much as the curve.
 
 The SNDR against input amplitude from -100 to 0 dBFS at both ratios, and
 one spectrum at each ratio (-0.5 dBFS tone), come from the model at tt

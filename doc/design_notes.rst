@@ -815,10 +815,16 @@ Start-up time (us)                1.18      1.64      1.12      1.04
 Mode ratio                        1.003     1.003     1.003     1.000
 ================================= ========= ========= ========= ==========
 
-The drawn wiring slows the ring by 4 to 6% and straightens the curve at
-fast_hot, and slow_cold stays within the specification's 0.5% with 0.14%
-to spare. The extracted slow_cold figure misses the 0.35% aimed at on the
-schematic by 0.006.
+The drawn wiring slows the ring by 4 to 6%. The fast_hot curve reads
+straighter than the schematic's, but the tune bench integrates with gear
+at a 0.5 ns maximum step, which moves the fast levels by about as much as
+the residual, so the tt and fast_hot figures are approximate. The same
+deck with trapezoidal integration read 0.093% at tt and 0.138% at
+fast_hot, and 8.6487 MHz at 1.0 V at fast_hot against 8.6553 MHz with gear
+(extracted, ``signoff sim signoff/ermo_vco.toml tune`` at tt and fast_hot,
+as committed and on a copy with method=trap). slow_cold stays within the
+specification's 0.5% with 0.14% to spare. The extracted slow_cold figure
+misses the 0.35% aimed at on the schematic by 0.006.
 
 5.5 Planted faults on a drawn core
 ----------------------------------

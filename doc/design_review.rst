@@ -352,6 +352,13 @@ the pending list with them.
      - The README's block table gives the present cell and its skip ports,
        and the notes name restorer_delay as a project row.
      - The README, section 2, and the design notes, sections 5.2 and 6.
+   * - --
+     - Gear at the tune bench's 0.5 ns step moves fast levels by about the
+       residual.
+     - Figures approximate
+     - Documents call the tt and fast_hot nonlinearity approximate
+       and the fast_hot peak SNDR optimistic.
+     - Datasheet sections 4 and 6, design notes section 5.4.
 
 5. Review of the model
 ======================

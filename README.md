@@ -62,26 +62,32 @@ signoff/ermo.toml BENCH --corner tt,slow_cold,fast_hot --samples 0
 section 2.6). The extracted tune figures come from `signoff sim
 signoff/ermo_vco.toml tune`, the extracted startup figures from `signoff sim
 signoff/ermo.toml startup --samples 0`, one run a corner (design notes,
-section 5.4). The modes figures come from `signoff sim signoff/ermo.toml
-modes` and the readout figures from `signoff sim signoff/ermo.toml
-readout`, one run a corner (design notes, sections 5.7 and 4.5). The readout
-and adder are not drawn, so their bench runs on the schematic. The steps
-figures come from the steps runs of the CI run below, on the extracted core
-with the schematic readout and adder. The whole modulator has not been run
-on the schematic of the present ring cell. The input currents come from
-the tune runs of `signoff sim signoff/ermo.toml tune --corner CORNER
---samples 0`, with and without --schematic, read by the tune bench's
-post-processing from the drop across the 100 ohm source. The model rows
-come from the model bench (`signoff sim signoff/ermo.toml model --corner
-CORNER --samples 0` at commit a8c71a0, design notes, sections 7.9 and
-7.10), and the CI run below gave the same figures. Every noise figure is an
-input-referred estimate from .noise. The model against transistors and the
-mismatch samples come from the CI run below. The decimator's benches gave no
-mismatch in 2242 words against the Python reference (cic), no unknown
-output bit after reset (reset), no failure in the bench around the model
-(logic), and a worst setup slack of 29.54 ns, a worst hold slack of
-0.174 ns and no router violation through the stock flow (flow), each from
-`signoff sim signoff/ermo.toml BENCH` (design notes, section 7.5).
+section 5.4). The tune bench, whose deck the model bench sweeps too,
+integrates with gear at a 0.5 ns maximum step. Trapezoidal integration of
+the same deck reads a more bowed curve at fast_hot and a straighter one at
+tt (design notes, section 5.4), so the tuning nonlinearity at tt and
+fast_hot, with the tt mismatch range, is approximate, and the fast_hot peak
+SNDR and its amplitude, which the model takes from that curve, are
+optimistic. The modes figures come from `signoff sim signoff/ermo.toml
+modes` and the readout figures from `signoff sim signoff/ermo.toml readout`,
+one run a corner (design notes, sections 5.7 and 4.5). The readout and adder
+are not drawn, so their bench runs on the schematic. The steps figures come
+from the steps runs of the CI run below, on the extracted core with the
+schematic readout and adder. The whole modulator has not been run on the
+schematic of the present ring cell. The input currents come from the tune
+runs of `signoff sim signoff/ermo.toml tune --corner CORNER --samples 0`,
+with and without --schematic, read by the tune bench's post-processing from
+the drop across the 100 ohm source. The model rows come from the model bench
+(`signoff sim signoff/ermo.toml model --corner CORNER --samples 0` at commit
+a8c71a0, design notes, sections 7.9 and 7.10), and the CI run below gave the
+same figures. Every noise figure is an input-referred estimate from .noise.
+The model against transistors and the mismatch samples come from the CI run
+below. The decimator's benches gave no mismatch in 2242 words against the
+Python reference (cic), no unknown output bit after reset (reset), no
+failure in the bench around the model (logic), and a worst setup slack of
+29.54 ns, a worst hold slack of 0.174 ns and no router violation through the
+stock flow (flow), each from `signoff sim signoff/ermo.toml BENCH` (design
+notes, section 7.5).
 
 Mismatch was run at tt on the schematic. With its 10 samples the tune bench
 read 0.148 to 0.167% and 7.00 to 7.04 MHz, and startup with 50 samples
