@@ -135,9 +135,9 @@ The transistor rows come from the whole ``.ci/run`` of commit 8ef4dae
 (``signoff run signoff/ermo.toml``, extracted core), but the whole
 modulator's counts, span, power and model agreement come from that of
 commit 5aca12a, whose steps windows count 50 clocks a level, and read the
-same in that of 6ef7659. The tune
-mismatch range at slow_cold comes from ``signoff sim signoff/ermo.toml tune --corner slow_cold``
-with 10 samples, run once outside CI. The model rows come from the model
+same in those of 6ef7659 and 3b6c94f. The tune mismatch range at slow_cold
+comes from ``signoff sim signoff/ermo.toml tune --corner slow_cold`` with
+10 samples, run once outside CI. The model rows come from the model
 bench (``signoff sim signoff/ermo.toml model --corner CORNER --samples 0``
 at commit a8c71a0) and equal those of the whole ``.ci/run`` recorded in the
 README, which also gives the mismatch samples and the model's agreement
@@ -285,6 +285,12 @@ Under mismatch at slow_cold the restorer delay spreads from 6.94 to 9.76 ns
 and the restored duty cycle from 49.2 to 51.8% (tune with 10 samples on the
 extracted core, run once outside CI). A fixed delay per phase is a static
 phase offset, which the model carries as its edge offsets.
+
+The model-against-transistors row is read on 50-clock windows, where the
+specification averages 100 clocks a level. One edge in a 50-clock mean is
+0.02 counts, 0.48% of the fast_hot span, and fast_hot reads 0.48%, so that
+corner's figure is one edge. The 50-clock windows were chosen to make room
+in CI for the I/Q pair.
 
 9. Idle tones
 =============

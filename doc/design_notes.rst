@@ -1592,3 +1592,23 @@ stopped again at the start limit, the I ring's last phase rising for the
 third time at 1.323 us with 0.7 V on I, against 1.316 us before the
 capacitors. The capacitors moved that start by 7 ns, and the miss stays
 listed.
+
+8.12 CI run over its bound on a slower machine
+----------------------------------------------
+
+The whole .ci/run of commit 3b6c94f, the first with the locked
+whole-modulator rows ahead of the tune rows, took 114.3 minutes (6,855 s)
+and 779.6 CPU minutes on a clean clone with eight cores, CI=true and an
+empty HOME, and all three configurations gave SIGNOFF PASS with the
+figures of section 8.11. It missed the 100-minute bound because its machine
+is slower. One tune run at tt with nothing else running used 6.76 CPU
+minutes there (``signoff sim signoff/ermo_vco.toml tune --corner tt``), and
+the 74 runs that ``.ci/run`` lists used 769.1 CPU minutes, 1.36 times the
+565.5 of section 8.11. Eight cores fully used need 96 minutes for that
+work, so no choice of slots would bring that machine under the bound, and
+the slots were left as they were. The steps runs started 1.4 minutes in and
+ended 42 to 48 minutes in, while the main configuration's 13 tune runs
+shared its two other slots with the raised transients of both
+configurations (the nominal tune run at tt took 33.3 minutes of wall time
+for 7.6 CPU minutes). The Q feed fault's pair run, which starts only when
+the pair's last mismatch sample ends, ended the run.

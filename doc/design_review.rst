@@ -530,9 +530,11 @@ gives each run.
        and one at nice 5 to the drawn core's, and as root the steps and
        pair_counts transients run ten nice levels up and the pair's sweep
        and beat run five.
-     - The README, section 1.1, with every run's CPU and wall minutes of
-       the CI run of 6ef7659: 82.7 minutes and 574.7 CPU minutes, SIGNOFF
-       PASS from all three configurations.
+     - The CI run of 6ef7659: 82.7 minutes and 574.7 CPU minutes, SIGNOFF
+       PASS from all three configurations. The run of 3b6c94f on a slower
+       machine took 114.3 minutes and 779.6 CPU minutes, over the
+       100-minute bound, with every run's CPU and wall minutes in the
+       README, section 1.1.
    * - 35
      - A 50-clock mean is uncertain by one edge, 0.63% of the slow_cold
        span, and a 10 us start window costs about 116 CPU minutes a corner.

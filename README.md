@@ -103,33 +103,46 @@ The steps bench runs the whole modulator on a fixed schedule with the supply
 on from the start, gear, KLU and a 0.1 ns maximum step (design notes,
 sections 4.3, 4.4 and 4.6). The first window opens ten clocks after a 1 us
 start limit, each of the three windows counts 50 clocks, three clocks
-separate them, and a run is 191 clocks (7.65 us). Its time limit is 110 minutes of wall time a corner. The
-transient runs ten nice levels above the other sign-off runs where the
-system allows it (as root), and the bench prints the level it had. The
-table below gives its runs in the whole `.ci/run` of commit d609b42, on a
-clean clone with eight cores, with the extracted core and the schematic
-readout and adder.
+separate them, and a run is 191 clocks (7.65 us). The specification's
+model-against-transistors row averages 100 clocks a level, so the pending
+list records the 50-clock windows as a departure. The time limit is 110
+minutes of wall time a corner. The transient runs ten nice levels above the
+other sign-off runs where the system allows it (as root), and the bench
+prints the level it had. The table below gives its runs in the whole
+`.ci/run` of commit 3b6c94f (section 1.1), with the extracted core and the
+schematic readout and adder.
 
 | Corner | ngspice CPU minutes | Wall minutes | Nice | Limit | Started, minutes into CI | Every phase started by |
 |---|---|---|---|---|---|---|
-| tt | 60.6 | 61.6 | -10 | 110 | 5.5 | 0.479 us |
-| slow_cold | 55.9 | 57.0 | -10 | 110 | 5.8 | 0.601 us |
-| fast_hot | 62.9 | 63.9 | -10 | 110 | 6.3 | 0.339 us |
+| tt | 43.1 | 43.5 | -10 | 110 | 1.4 | 0.479 us |
+| slow_cold | 40.0 | 40.4 | -10 | 110 | 1.4 | 0.601 us |
+| fast_hot | 46.0 | 46.4 | -10 | 110 | 1.4 | 0.339 us |
 
 ### 1.1 CI time
 
-The specification aims CI at 30 minutes, and the I/Q pair's plan bounds it
-at 90 minutes on eight cores. The whole `.ci/run` of commit 6ef7659 took
-82.7 minutes (4,964 s) on a clean clone with eight cores, CI=true and an
-empty HOME, and its processes used 574.7 CPU minutes (user and system time
-that `.ci/run` prints). signoff/ermo.toml, signoff/ermo_vco.toml and
-signoff/ermo_iq.toml each gave SIGNOFF PASS, every row met and every
-planted fault caught, the pair's Q feed fault among them. The run meets
-the 90-minute bound and misses the 30-minute aim, because the three steps
-runs of the whole modulator on transistors take 31.0 to 35.6 CPU minutes
-each and pair_counts 48.7, each one ngspice process that no core count
-shortens. The kit cells stop ngspice with "timestep too small" at any step
-longer than 0.1 ns (design review, finding 13).
+The specification aims CI at 30 minutes, and the plan bounds it at 100
+minutes on eight cores, 20 minutes under CI's 120-minute limit. The whole
+`.ci/run` of commit 3b6c94f took 114.3 minutes (6,855 s) on a clean clone
+with eight cores, CI=true and an empty HOME, and its processes used 779.6
+CPU minutes (user and system time that `.ci/run` prints).
+signoff/ermo.toml, signoff/ermo_vco.toml and signoff/ermo_iq.toml each gave
+SIGNOFF PASS, every row met and every planted fault caught. Each row's
+worst and best figure reads as the documents give it from the run of
+commit 6ef7659.
+
+The run misses the 100-minute bound by 14.3 minutes and ends 5.7 minutes
+inside the 120-minute limit, because the machine that ran it is one of the
+slower ones of its kind. One tune run at tt alone on it (`signoff sim
+signoff/ermo_vco.toml tune --corner tt`, nothing else running) used 6.76
+CPU minutes, and the 74 runs of the table below used 769.1 CPU minutes,
+against 565.5 for the same runs in the CI run of commit 6ef7659 on a faster
+machine (82.7 minutes, 574.7 CPU minutes). With eight cores fully used,
+769 CPU minutes take 96 minutes, so no choice of slots brings this machine
+under the bound. The run misses the 30-minute aim on any machine, because
+the three steps runs of the whole modulator on transistors take 40.0 to
+46.0 CPU minutes each here and pair_counts 62.5, each one ngspice process
+that no core count shortens. The kit cells stop ngspice with "timestep too
+small" at any step longer than 0.1 ns (design review, finding 13).
 
 CI runs the three configurations side by side with slots chosen together,
 so that about ten simulations share the eight cores: five for
@@ -137,18 +150,22 @@ signoff/ermo.toml, three for signoff/ermo_iq.toml and one for
 signoff/ermo_vco.toml at nice 5. As root, the steps and pair_counts
 transients raise themselves ten nice levels and the pair bench's sweep and
 beat run five, so the long runs keep a whole core and the short runs fill
-the rest. A configuration plants its faults after its last row. The table
-below gives the course of the run, read from the run table that follows it.
+the rest. The locked whole-modulator rows come first, so the three steps
+runs start 1.4 minutes in and hold three of the main configuration's five
+slots until 42 to 48 minutes in, while its tune runs share the other two.
+A configuration plants its faults after its last row. The table below
+gives the course of the run, read from the run table that follows it.
 
 | Step | Minutes into CI |
 |---|---|
 | Tools, unit tests and layout done | 1.1 |
-| signoff/ermo_vco.toml spec ends | 55.7 |
-| signoff/ermo_iq.toml spec ends (21 rows) | 57.1 |
-| signoff/ermo_vco.toml faults end, SIGNOFF PASS | 70.6 |
-| signoff/ermo.toml spec ends (last readout run) | 72.4 |
-| signoff/ermo_iq.toml faults end (Q feed fault's pair run), SIGNOFF PASS | 75.2 |
-| signoff/ermo.toml faults end (latch-length model runs), SIGNOFF PASS | 82.7 |
+| signoff/ermo.toml steps runs end | 41.8 to 48.2 |
+| signoff/ermo_vco.toml spec ends | 78.7 |
+| signoff/ermo_iq.toml spec ends (21 rows) | 89.8 |
+| signoff/ermo.toml spec ends (last readout run) | 94.4 |
+| signoff/ermo_vco.toml faults end, SIGNOFF PASS | 99.2 |
+| signoff/ermo.toml faults end (latch-length model runs), SIGNOFF PASS | 109.3 |
+| signoff/ermo_iq.toml faults end (Q feed fault's pair run), SIGNOFF PASS | 114.3 |
 
 The table below gives every run of that `.ci/run`, as `.ci/run` prints it.
 `python3 -m ermo.runtimes` samples the processes of each run folder under
@@ -161,81 +178,81 @@ CPU than wall minutes.
 
 | Run | CPU minutes | Wall minutes | Started, minutes in |
 |---|---|---|---|
-| ermo_iq/spec/pair/slow_cold | 32.9 | 18.0 | 1.1 |
-| ermo_iq/spec/pair/tt | 32.9 | 19.1 | 1.1 |
-| ermo_iq/spec/pair_counts/tt | 64.9 | 49.3 | 1.1 |
-| ermo_vco/cells/ermo_vco | 0.2 | 0.2 | 1.1 |
-| ermo/cells/ermo_vco | 0.2 | 0.2 | 1.1 |
-| ermo_vco/drc | 0.6 | 3.7 | 1.3 |
-| ermo/spec/tune/fast_hot | 6.7 | 14.2 | 1.3 |
-| ermo/spec/tune/slow_cold | 5.4 | 11.2 | 1.3 |
-| ermo/spec/tune/tt | 5.9 | 12.3 | 1.3 |
-| ermo/spec/tune/tt_sample_1 | 5.9 | 12.4 | 1.3 |
-| ermo/spec/tune/tt_sample_2 | 6.1 | 13.1 | 1.3 |
-| ermo_vco/spec/tune/slow_cold | 5.1 | 22.2 | 5.0 |
-| ermo/spec/tune/tt_sample_3 | 5.0 | 8.4 | 12.5 |
-| ermo/spec/tune/tt_sample_4 | 5.1 | 8.4 | 13.6 |
-| ermo/spec/tune/tt_sample_5 | 5.0 | 8.3 | 13.7 |
-| ermo/spec/tune/tt_sample_6 | 5.0 | 8.1 | 14.5 |
-| ermo/spec/tune/tt_sample_7 | 5.0 | 8.0 | 15.6 |
-| ermo_iq/spec/pair/fast_hot | 34.3 | 21.9 | 19.1 |
-| ermo_iq/spec/pair/tt_sample_1 | 16.5 | 19.2 | 20.2 |
-| ermo/spec/tune/tt_sample_8 | 5.0 | 9.1 | 20.9 |
-| ermo/spec/tune/tt_sample_9 | 5.0 | 10.1 | 22.0 |
-| ermo/spec/tune/tt_sample_10 | 5.3 | 11.7 | 22.0 |
-| ermo/spec/startup/tt | 1.8 | 2.8 | 22.6 |
-| ermo/spec/startup/slow_cold | 1.5 | 2.5 | 23.6 |
-| ermo/spec/startup/fast_hot | 1.9 | 3.8 | 25.4 |
-| ermo/spec/steps/tt | 39.4 | 34.1 | 26.1 |
-| ermo_vco/spec/tune/tt | 5.4 | 28.5 | 27.3 |
-| ermo/spec/steps/slow_cold | 36.5 | 31.3 | 29.3 |
-| ermo/spec/steps/fast_hot | 42.3 | 35.9 | 30.0 |
-| ermo/spec/model/tt | 6.1 | 13.8 | 32.2 |
-| ermo/spec/model/slow_cold | 5.7 | 12.4 | 33.7 |
-| ermo_iq/spec/pair/tt_sample_2 | 17.0 | 17.7 | 39.4 |
-| ermo_iq/spec/cic_iq/tt | 0.1 | 0.2 | 41.0 |
-| ermo_iq/spec/reset_iq/tt | 0.0 | 0.0 | 41.3 |
-| ermo_iq/spec/flow_iq/tt | 7.3 | 8.6 | 41.3 |
-| ermo/spec/model/fast_hot | 5.9 | 7.6 | 46.0 |
-| ermo/spec/cic/tt | 0.1 | 0.1 | 46.1 |
-| ermo/spec/logic/tt | 0.0 | 0.0 | 46.3 |
-| ermo/spec/flow/tt | 4.4 | 4.7 | 46.4 |
-| ermo_vco/spec/tune/fast_hot | 5.2 | 5.2 | 50.5 |
-| ermo/spec/startup_samples/tt_sample_1 | 1.5 | 1.6 | 51.1 |
-| ermo/spec/startup_samples/tt_sample_2 | 1.6 | 1.6 | 52.7 |
-| ermo/spec/startup_samples/tt_sample_3 | 1.6 | 1.5 | 53.7 |
-| ermo/spec/startup_samples/tt_sample_4 | 1.5 | 1.5 | 54.3 |
-| ermo/spec/startup_samples/tt_sample_5 | 1.6 | 1.6 | 55.3 |
-| ermo/spec/startup_samples/tt_sample_6 | 1.6 | 1.6 | 55.8 |
-| ermo_vco/faults/segment_strap/run/cells/ermo_vco | 0.2 | 0.2 | 55.9 |
-| ermo_vco/faults/inverted_restorer/run/cells/ermo_vco | 0.2 | 0.2 | 56.2 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/slow_cold | 4.4 | 4.6 | 56.4 |
-| ermo/spec/startup_samples/tt_sample_7 | 1.6 | 1.7 | 56.9 |
-| ermo_iq/faults/q_feed_width/run/spec/pair/tt | 34.2 | 18.1 | 57.1 |
-| ermo_iq/faults/comb_cross/run/spec/cic_iq/tt | 0.1 | 0.1 | 57.1 |
-| ermo/spec/startup_samples/tt_sample_8 | 1.7 | 1.7 | 57.5 |
-| ermo/spec/startup_samples/tt_sample_9 | 1.6 | 1.7 | 58.6 |
-| ermo/spec/startup_samples/tt_sample_10 | 1.6 | 1.6 | 59.2 |
-| ermo/spec/model/tt_sample_1 | 5.2 | 5.5 | 60.2 |
-| ermo/spec/model/tt_sample_2 | 5.2 | 5.4 | 60.3 |
-| ermo/spec/model/slow_cold_sample_1 | 4.8 | 5.0 | 60.6 |
-| ermo/spec/model/slow_cold_sample_2 | 4.6 | 4.9 | 60.9 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/tt | 4.6 | 4.7 | 61.0 |
-| ermo/spec/model/fast_hot_sample_1 | 5.0 | 5.3 | 65.7 |
-| ermo_vco/faults/inverted_restorer/run/spec/tune/fast_hot | 4.8 | 4.9 | 65.7 |
-| ermo/spec/model/fast_hot_sample_2 | 5.2 | 5.4 | 65.7 |
-| ermo/spec/modes/tt | 2.4 | 2.4 | 65.8 |
-| ermo/spec/modes/slow_cold | 2.3 | 2.3 | 65.9 |
-| ermo/spec/modes/fast_hot | 2.8 | 2.9 | 66.0 |
-| ermo/spec/readout/tt | 3.4 | 3.5 | 68.2 |
-| ermo/spec/readout/slow_cold | 3.4 | 3.4 | 68.2 |
-| ermo/spec/readout/fast_hot | 3.5 | 3.5 | 68.9 |
-| ermo/faults/comb_delay/run/spec/cic/tt | 0.1 | 0.1 | 72.4 |
-| ermo/faults/latch_length/run/cells/ermo_vco | 0.2 | 0.2 | 72.5 |
-| ermo/faults/latch_length/run/spec/model/tt | 4.7 | 4.9 | 72.7 |
-| ermo/faults/latch_length/run/spec/model/slow_cold | 4.2 | 4.4 | 72.7 |
-| ermo/faults/latch_length/run/spec/model/fast_hot | 5.4 | 5.6 | 77.1 |
-| all 74 runs | 565.5 | | |
+| ermo_iq/spec/pair/tt | 46.7 | 38.7 | 1.2 |
+| ermo_iq/spec/pair/slow_cold | 46.6 | 37.3 | 1.2 |
+| ermo_iq/spec/pair_counts/tt | 84.5 | 63.2 | 1.2 |
+| ermo/cells/ermo_vco | 0.2 | 0.2 | 1.2 |
+| ermo_vco/cells/ermo_vco | 0.2 | 0.2 | 1.2 |
+| ermo_vco/drc | 0.7 | 57.0 | 1.4 |
+| ermo/spec/tune/tt | 7.6 | 33.3 | 1.4 |
+| ermo/spec/tune/slow_cold | 7.0 | 30.8 | 1.4 |
+| ermo/spec/steps/tt | 50.8 | 43.9 | 1.4 |
+| ermo/spec/steps/slow_cold | 47.2 | 40.8 | 1.4 |
+| ermo/spec/steps/fast_hot | 55.0 | 46.8 | 1.4 |
+| ermo_vco/spec/tune/tt | 7.7 | 51.3 | 6.1 |
+| ermo/spec/tune/fast_hot | 8.9 | 18.6 | 32.2 |
+| ermo/spec/tune/tt_sample_1 | 7.8 | 15.7 | 34.8 |
+| ermo_iq/spec/pair/fast_hot | 48.8 | 28.3 | 38.5 |
+| ermo_iq/spec/pair/tt_sample_1 | 23.9 | 24.9 | 39.9 |
+| ermo/spec/tune/tt_sample_2 | 7.6 | 13.4 | 42.3 |
+| ermo/spec/tune/tt_sample_3 | 7.3 | 12.1 | 45.4 |
+| ermo/spec/tune/tt_sample_4 | 7.2 | 11.8 | 48.2 |
+| ermo/spec/tune/tt_sample_5 | 7.0 | 11.0 | 50.5 |
+| ermo/spec/tune/tt_sample_6 | 7.0 | 10.9 | 50.9 |
+| ermo/spec/tune/tt_sample_7 | 6.7 | 9.2 | 55.7 |
+| ermo/spec/tune/tt_sample_8 | 6.6 | 8.5 | 57.4 |
+| ermo_vco/spec/tune/slow_cold | 6.2 | 12.7 | 58.5 |
+| ermo/spec/tune/tt_sample_9 | 6.7 | 7.8 | 60.1 |
+| ermo/spec/tune/tt_sample_10 | 6.6 | 7.5 | 61.6 |
+| ermo/spec/startup/tt | 2.4 | 2.7 | 61.9 |
+| ermo_iq/spec/pair/tt_sample_2 | 25.2 | 25.4 | 64.4 |
+| ermo/spec/startup/slow_cold | 2.1 | 2.5 | 64.6 |
+| ermo_iq/spec/cic_iq/tt | 0.1 | 0.1 | 64.8 |
+| ermo_iq/spec/reset_iq/tt | 0.0 | 0.0 | 64.9 |
+| ermo/spec/startup/fast_hot | 2.8 | 3.1 | 64.9 |
+| ermo_iq/spec/flow_iq/tt | 8.3 | 6.3 | 64.9 |
+| ermo/spec/model/tt | 7.0 | 7.9 | 65.9 |
+| ermo/spec/model/slow_cold | 6.4 | 7.0 | 67.1 |
+| ermo/spec/model/fast_hot | 8.0 | 8.6 | 67.9 |
+| ermo/spec/cic/tt | 0.1 | 0.1 | 68.1 |
+| ermo/spec/logic/tt | 0.0 | 0.0 | 68.2 |
+| ermo/spec/flow/tt | 4.9 | 4.0 | 68.2 |
+| ermo/spec/startup_samples/tt_sample_1 | 2.2 | 2.5 | 69.1 |
+| ermo_vco/spec/tune/fast_hot | 7.4 | 7.5 | 71.2 |
+| ermo/spec/startup_samples/tt_sample_2 | 2.2 | 2.2 | 71.6 |
+| ermo/spec/startup_samples/tt_sample_3 | 2.3 | 2.3 | 72.3 |
+| ermo/spec/startup_samples/tt_sample_4 | 2.2 | 2.2 | 73.8 |
+| ermo/spec/startup_samples/tt_sample_5 | 2.2 | 2.2 | 73.9 |
+| ermo/spec/startup_samples/tt_sample_6 | 2.2 | 2.2 | 74.1 |
+| ermo/spec/startup_samples/tt_sample_7 | 2.3 | 2.3 | 74.6 |
+| ermo/spec/startup_samples/tt_sample_8 | 2.3 | 2.2 | 76.0 |
+| ermo/spec/startup_samples/tt_sample_9 | 2.2 | 2.2 | 76.1 |
+| ermo/spec/startup_samples/tt_sample_10 | 2.2 | 2.2 | 76.4 |
+| ermo/spec/model/tt_sample_1 | 7.4 | 7.8 | 76.5 |
+| ermo/spec/model/tt_sample_2 | 7.5 | 7.8 | 76.9 |
+| ermo/spec/model/slow_cold_sample_1 | 7.2 | 7.5 | 78.3 |
+| ermo/spec/model/slow_cold_sample_2 | 6.8 | 7.1 | 78.4 |
+| ermo/spec/model/fast_hot_sample_1 | 8.3 | 8.6 | 78.7 |
+| ermo_vco/faults/inverted_restorer/run/cells/ermo_vco | 0.3 | 0.3 | 79.0 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/tt | 6.8 | 6.8 | 79.3 |
+| ermo/spec/model/fast_hot_sample_2 | 8.2 | 8.4 | 84.3 |
+| ermo/spec/modes/tt | 4.1 | 4.1 | 84.7 |
+| ermo/spec/modes/slow_cold | 3.7 | 3.7 | 85.5 |
+| ermo/spec/modes/fast_hot | 4.7 | 4.7 | 85.8 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/slow_cold | 5.8 | 6.0 | 86.1 |
+| ermo/spec/readout/tt | 5.1 | 5.1 | 87.4 |
+| ermo/spec/readout/slow_cold | 4.9 | 4.9 | 88.8 |
+| ermo/spec/readout/fast_hot | 5.2 | 5.2 | 89.2 |
+| ermo_iq/faults/comb_cross/run/spec/cic_iq/tt | 0.1 | 0.1 | 90.0 |
+| ermo_iq/faults/q_feed_width/run/spec/pair/tt | 45.9 | 24.3 | 90.0 |
+| ermo_vco/faults/inverted_restorer/run/spec/tune/fast_hot | 6.4 | 6.4 | 92.1 |
+| ermo/faults/comb_delay/run/spec/cic/tt | 0.1 | 0.0 | 94.5 |
+| ermo/faults/latch_length/run/cells/ermo_vco | 0.2 | 0.2 | 94.6 |
+| ermo/faults/latch_length/run/spec/model/tt | 6.9 | 7.2 | 94.9 |
+| ermo/faults/latch_length/run/spec/model/slow_cold | 6.2 | 6.5 | 94.9 |
+| ermo_vco/faults/segment_strap/run/cells/ermo_vco | 0.3 | 0.3 | 98.6 |
+| ermo/faults/latch_length/run/spec/model/fast_hot | 7.6 | 7.9 | 101.4 |
+| all 74 runs | 769.1 | | |
 
 The CI run of commit 5aca12a, with 26 slots on the eight cores, the
 pair sweep on the tune bench's schedule and a beat run on every mismatch
