@@ -131,12 +131,12 @@ worst and best figure reads as the documents give it from the run of
 commit 6ef7659.
 
 The run misses the 100-minute bound by 14.3 minutes and ends 5.7 minutes
-inside the 120-minute limit, because the machine that ran it is one of the
-slower ones of its kind. One tune run at tt alone on it (`signoff sim
-signoff/ermo_vco.toml tune --corner tt`, nothing else running) used 6.76
-CPU minutes, and the 74 runs of the table below used 769.1 CPU minutes,
-against 565.5 for the same runs in the CI run of commit 6ef7659 on a faster
-machine (82.7 minutes, 574.7 CPU minutes). With eight cores fully used,
+inside the 120-minute limit, because the machine that ran it is slower
+than the one that ran commit 6ef7659. One tune run at tt alone on it
+(`signoff sim signoff/ermo_vco.toml tune --corner tt`, nothing else
+running) used 6.76 CPU minutes, and the 74 runs of the table below used
+769.1 CPU minutes, against 565.5 for the same runs in the CI run of commit
+6ef7659 (82.7 minutes, 574.7 CPU minutes). With eight cores fully used,
 769 CPU minutes take 96 minutes, so no choice of slots brings this machine
 under the bound. The run misses the 30-minute aim on any machine, because
 the three steps runs of the whole modulator on transistors take 40.0 to
